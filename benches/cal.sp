@@ -1,0 +1,188 @@
+rank_product cal: power-up, calibration, offsets after it, feedthrough, offsets before it
+* The whole circuit with its search logic (d_cosim). The supply ramps from 0 to vdd
+* in 10 us and reset is released at the ramp's end. Calibration then runs; from
+* 30.5 us (205 cycles after release, past the 200-cycle limit; the deck prints no
+* offsets if the search is not done by then) the bench measures with the codes
+* the search found:
+*   30.5-33.0 us  X offset (X = 0, Y = +/-0.4 V), Y offset (Y = 0, X = +/-0.4 V),
+*                 output offset (X = Y = 0), 500 ns a state, mean of the last 100 ns
+*   33.0-37.0 us  X full scale at 1 MHz, Y = 0: the 1 MHz Fourier component of W
+*                 over the last 3 periods is the feedthrough (2 MHz printed beside)
+*   37.0 us       reset again: codes back to 32 (the values before calibration)
+*   37.5-40.0 us  the same offsets at the reset codes
+* Offsets are referred to their input with the nominal scale W = X*Y/Vref:
+* X_os = (W(Y=+0.4) - W(Y=-0.4))/2, Y_os likewise, W_os = W(0,0).
+* Inputs, references, clock and reset enter through 1 kOhm (clock 50 Ohm) with
+* 1 ns edges; the outputs carry the macro's 0.5 pF load a side.
+.include $ROOT/cells/rank_product.spice
+.model sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"]
+.include $ROOT/rtl/sar_harness.spice
+
+* the StrongARM regenerates in under a ns: trtol=1 keeps the step control from
+* stepping over it (at the default, 1 mV decisions came out with the wrong sign)
+.option trtol=1
+vsup vdd 0 pwl(0 0 10u {vdd})
+* references from the bench
+vcm0 vcm0 0 {0.9 + 0}
+vrp0 refp0 0 {1.1 + 0}
+vrn0 refn0 0 {0.7 + 0}
+rcm vcm0 vcm 1k
+rrp refp0 refp 1k
+rrn refn0 refn 1k
+* X and Y: steps (PWL, 1 ns edges) plus the 1 MHz burst (two sines 4 periods apart cancel after it)
+vxs xs 0 pwl(0 0 31.5u 0 31.501u 0.4 32u 0.4 32.001u -0.4 32.5u -0.4 32.501u 0
++ 38.5u 0 38.501u 0.4 39u 0.4 39.001u -0.4 39.5u -0.4 39.501u 0)
+vxb1 xb1 xs sin(0 0.4 1meg 33u)
+vxb2 xb xb1 sin(0 -0.4 1meg 37u)
+vys ys 0 pwl(0 0 30.5u 0 30.501u 0.4 31u 0.4 31.001u -0.4 31.5u -0.4 31.501u 0
++ 37.5u 0 37.501u 0.4 38u 0.4 38.001u -0.4 38.5u -0.4 38.501u 0)
+e_xp xp0 vcm0 vol='v(xb)/2'
+e_xn xn0 vcm0 vol='-v(xb)/2'
+e_yp yp0 vcm0 vol='v(ys)/2'
+e_yn yn0 vcm0 vol='-v(ys)/2'
+rxp xp0 xp 1k
+rxn xn0 xn 1k
+ryp yp0 yp 1k
+ryn yn0 yn 1k
+* clock and reset
+* the clock starts 1 us before reset is released
+vclk clk0 0 pulse(0 {vdd} 9.05u 1n 1n 49n 100n)
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd} 37u {vdd} 37.001u 0)
+rrst rst0 rst_n 1k
+* macro load
+clwp wp 0 0.5p
+clwn wn 0 0.5p
+
+xdut vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
++ xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw rank_product
+xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw done sat
++ sar_logic
+
+.control
+save v(wp) v(wn) v(l_clk) v(l_rst_n) v(done) v(sat) v(cx0) v(cx1) v(cx2) v(cx3) v(cx4) v(cx5)
++ v(cy0) v(cy1) v(cy2) v(cy3) v(cy4) v(cy5) v(cw0) v(cw1) v(cw2) v(cw3) v(cw4) v(cw5)
+tran 10n 40u
+let w = v(wp) - v(wn)
+* logic state: done high before the measurements start, codes at 24 us
+meas tran done_at_t find v(done) at=30.5u
+meas tran bx0 find v(cx0) at=30.5u
+meas tran bx1 find v(cx1) at=30.5u
+meas tran bx2 find v(cx2) at=30.5u
+meas tran bx3 find v(cx3) at=30.5u
+meas tran bx4 find v(cx4) at=30.5u
+meas tran bx5 find v(cx5) at=30.5u
+meas tran by0 find v(cy0) at=30.5u
+meas tran by1 find v(cy1) at=30.5u
+meas tran by2 find v(cy2) at=30.5u
+meas tran by3 find v(cy3) at=30.5u
+meas tran by4 find v(cy4) at=30.5u
+meas tran by5 find v(cy5) at=30.5u
+meas tran bw0 find v(cw0) at=30.5u
+meas tran bw1 find v(cw1) at=30.5u
+meas tran bw2 find v(cw2) at=30.5u
+meas tran bw3 find v(cw3) at=30.5u
+meas tran bw4 find v(cw4) at=30.5u
+meas tran bw5 find v(cw5) at=30.5u
+let cx = 0
+let cy = 0
+let cw = 0
+if bx0 > 0.9
+  let cx = cx + 1
+end
+if bx1 > 0.9
+  let cx = cx + 2
+end
+if bx2 > 0.9
+  let cx = cx + 4
+end
+if bx3 > 0.9
+  let cx = cx + 8
+end
+if bx4 > 0.9
+  let cx = cx + 16
+end
+if bx5 > 0.9
+  let cx = cx + 32
+end
+if by0 > 0.9
+  let cy = cy + 1
+end
+if by1 > 0.9
+  let cy = cy + 2
+end
+if by2 > 0.9
+  let cy = cy + 4
+end
+if by3 > 0.9
+  let cy = cy + 8
+end
+if by4 > 0.9
+  let cy = cy + 16
+end
+if by5 > 0.9
+  let cy = cy + 32
+end
+if bw0 > 0.9
+  let cw = cw + 1
+end
+if bw1 > 0.9
+  let cw = cw + 2
+end
+if bw2 > 0.9
+  let cw = cw + 4
+end
+if bw3 > 0.9
+  let cw = cw + 8
+end
+if bw4 > 0.9
+  let cw = cw + 16
+end
+if bw5 > 0.9
+  let cw = cw + 32
+end
+meas tran sat_at_t find v(sat) at=30.5u
+* offsets after calibration
+meas tran wa_yp avg w from=30.9u to=31u
+meas tran wa_ym avg w from=31.4u to=31.5u
+meas tran wa_xp avg w from=31.9u to=32u
+meas tran wa_xm avg w from=32.4u to=32.5u
+meas tran wa_00 avg w from=32.9u to=33u
+* offsets before calibration (reset codes)
+meas tran wb_yp avg w from=37.9u to=38u
+meas tran wb_ym avg w from=38.4u to=38.5u
+meas tran wb_xp avg w from=38.9u to=39u
+meas tran wb_xm avg w from=39.4u to=39.5u
+meas tran wb_00 avg w from=39.9u to=40u
+meas tran rst_at_t find v(l_rst_n) at=37.5u
+if done_at_t > 0.9 and rst_at_t < 0.3
+  let x_after = 1000*(wa_yp - wa_ym)/2
+  let y_after = 1000*(wa_xp - wa_xm)/2
+  let out_after_pct = 100*abs(wa_00)/0.4
+  let x_before = 1000*(wb_yp - wb_ym)/2
+  let y_before = 1000*(wb_xp - wb_xm)/2
+  let out_before = 1000*wb_00
+  echo "code_x = $&cx"
+  echo "code_y = $&cy"
+  echo "code_w = $&cw"
+  echo "sat = $&sat_at_t"
+  echo "x_offset_after_mv = $&x_after"
+  echo "y_offset_after_mv = $&y_after"
+  echo "out_offset_after_pct = $&out_after_pct"
+  echo "x_offset_before_mv = $&x_before"
+  echo "y_offset_before_mv = $&y_before"
+  echo "out_offset_before_mv = $&out_before"
+else
+  echo "cal: the search was not done at 30.5 us, or reset did not return; no offsets printed"
+end
+* for the post script: cycles to done, feedthrough
+set wr_singlescale
+wrdata cal_logic.txt v(l_clk) v(l_rst_n) v(done)
+wrdata cal_ft.txt w
+let ftt0 = 34e-6
+let ftn = 3
+echo "$&ftt0 $&ftn" > cal_marks.txt
+.endc
+.end

@@ -1,0 +1,74 @@
+rank_product grid: calibration, idle current, 9 by 9 DC product grid
+* The whole circuit with its search logic (d_cosim). The supply ramps from 0 to vdd
+* in 10 us, reset is released at its end and calibration runs (the clock starts
+* 1 us before); from 30 to 31 us (past the 200-cycle limit) the inputs sit at zero
+* with the clock running and the search done: the supply current's mean there is
+* the idle current. From 31 us the 9 by 9 staircase
+* (benches/grid_stim.spice) steps X (outer) and Y (inner) through -0.4..0.4 V;
+* the post script takes W's mean over the last 100 ns of each plateau and prints
+* the largest error against X*Y/Vref (Rf = Rd), the largest deviation from the
+* best-fit k*X*Y, and whether W has the product's sign at (+,+) and (+,-).
+* Inputs, references, clock and reset enter through 1 kOhm (clock 50 Ohm) with
+* 1 ns edges; the outputs carry the macro's 0.5 pF load a side.
+.include $ROOT/cells/rank_product.spice
+.model sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"]
+.include $ROOT/rtl/sar_harness.spice
+
+* the StrongARM regenerates in under a ns: trtol=1 keeps the step control from
+* stepping over it (at the default, 1 mV decisions came out with the wrong sign)
+.option trtol=1
+vsup vdd 0 pwl(0 0 10u {vdd})
+* references from the bench
+vcm0 vcm0 0 {0.9 + 0}
+vrp0 refp0 0 {1.1 + 0}
+vrn0 refn0 0 {0.7 + 0}
+rcm vcm0 vcm 1k
+rrp refp0 refp 1k
+rrn refn0 refn 1k
+* X and Y: the 9 by 9 staircase (generated, 1 ns edges)
+.include $ROOT/benches/grid_stim.spice
+e_xp xp0 vcm0 vol='v(xs)/2'
+e_xn xn0 vcm0 vol='-v(xs)/2'
+e_yp yp0 vcm0 vol='v(ys)/2'
+e_yn yn0 vcm0 vol='-v(ys)/2'
+rxp xp0 xp 1k
+rxn xn0 xn 1k
+ryp yp0 yp 1k
+ryn yn0 yn 1k
+* clock and reset
+* the clock starts 1 us before reset is released
+vclk clk0 0 pulse(0 {vdd} 9.05u 1n 1n 49n 100n)
+rclk clk0 clk 50
+vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd})
+rrst rst0 rst_n 1k
+* macro load
+clwp wp 0 0.5p
+clwn wn 0 0.5p
+
+xdut vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
++ xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw rank_product
+xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw done sat
++ sar_logic
+
+.control
+save v(wp) v(wn) v(xp) v(xn) v(yp) v(yn) v(done) i(vsup)
+tran 10n 59.9u
+meas tran done_at_30 find v(done) at=30u
+meas tran isup avg i(vsup) from=30u to=31u
+if done_at_30 > 0.9
+  let supply = -1e6*isup
+  echo "supply_ua = $&supply"
+else
+  echo "grid: the search was not done at 30 us; no idle current printed"
+end
+let x = v(xp) - v(xn)
+let y = v(yp) - v(yn)
+let w = v(wp) - v(wn)
+set wr_singlescale
+if done_at_30 > 0.9
+  wrdata grid_xyw.txt x y w
+end
+.endc
+.end

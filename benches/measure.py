@@ -1,0 +1,296 @@
+"""Measurements of rank_product's benches that need more than a meas.
+
+Used as the benches' post script: `python3 benches/measure.py BENCH` reads the
+files its deck wrote into $SIGNOFF_DIR and prints "name = number" figures.
+Every function raises MeasureError on missing, short or garbled input, and the
+command exits non-zero then, so a figure is never printed from bad data.
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gen_grid_stim  # noqa: E402  the staircase's timing
+
+FULL_SCALE_V = 0.4      # differential full scale at each input and at the output
+VREF_V = 0.4            # the bench's reference, V(refp) - V(refn)
+CLOCK_PERIOD_S = 100e-9  # the bench's 10 MHz clock
+
+
+class MeasureError(Exception):
+    """The input cannot give a figure."""
+
+
+# ---------------------------------------------------------------- input files
+
+def read_wrdata(path, ncols):
+    """Read an ngspice wrdata file written with wr_singlescale: per row, the time
+    and then one value per vector. Returns (t, [v1, v2, ...])."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    t, cols = [], [[] for _ in range(ncols)]
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                nums = [float(x) for x in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: unparsed line {line.strip()!r}")
+            if len(nums) != ncols + 1:
+                raise MeasureError(f"{path}:{n}: {len(nums)} columns, expected {ncols + 1}")
+            if any(math.isnan(x) or math.isinf(x) for x in nums):
+                raise MeasureError(f"{path}:{n}: not a number")
+            t.append(nums[0])
+            for k in range(ncols):
+                cols[k].append(nums[k + 1])
+    if len(t) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    for a, b in zip(t, t[1:]):
+        if b < a:
+            raise MeasureError(f"{path}: time runs backwards")
+    return t, cols
+
+
+def read_marks(path, count):
+    """A line of numbers the deck echoed into a file (times and levels it used)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing marks file {path}")
+    fields = open(path).read().split()
+    try:
+        vals = [float(x) for x in fields]
+    except ValueError:
+        raise MeasureError(f"{path}: unparsed marks {fields!r}")
+    if len(vals) != count:
+        raise MeasureError(f"{path}: {len(vals)} marks, expected {count}")
+    if any(math.isnan(x) or math.isinf(x) for x in vals):
+        raise MeasureError(f"{path}: a mark is not a number")
+    return vals
+
+
+# ---------------------------------------------------------------- waveforms
+
+def interp(t, v, x):
+    """Linear interpolation of v(t) at x, inside the record only."""
+    if x < t[0] or x > t[-1]:
+        raise MeasureError(f"time {x:g} outside the record {t[0]:g}..{t[-1]:g}")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[hi]
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1] (trapezoidal on the simulator's points)."""
+    if not t1 > t0:
+        raise MeasureError("empty averaging window")
+    pts = [(t0, interp(t, v, t0))]
+    pts += [(a, b) for a, b in zip(t, v) if t0 < a < t1]
+    pts.append((t1, interp(t, v, t1)))
+    area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+    return area / (t1 - t0)
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level upwards (rising) or downwards."""
+    out = []
+    for k in range(1, len(t)):
+        a, b = v[k - 1] - level, v[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(t[k - 1] + (t[k] - t[k - 1]) * (-a) / (b - a) if b != a else t[k])
+    return out
+
+
+def first_crossing(t, v, level, rising=True, after=None):
+    for x in crossings(t, v, level, rising):
+        if after is None or x > after:
+            return x
+    raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}"
+                       + (f" after {after:g}" if after is not None else ""))
+
+
+def count_cycles(t, clk, t_start, t_end, level):
+    """Rising clock edges in (t_start, t_end]: cycles from one event to another."""
+    if t_end < t_start:
+        raise MeasureError("the end comes before the start")
+    return sum(1 for x in crossings(t, clk, level, rising=True) if t_start < x <= t_end)
+
+
+def fourier_amplitude(t, v, freq, t0, span, points_per_period=200):
+    """Peak amplitude of the component of v at freq over [t0, t0 + span].
+
+    span must hold a whole number of periods of freq (and of every other tone
+    that should not leak in: the bench uses whole periods of its 1 MHz test)."""
+    cycles = freq * span
+    if freq <= 0 or cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"span {span:g} s is not a whole number of periods of {freq:g} Hz")
+    n = int(round(cycles)) * points_per_period
+    dt = span / n
+    re = im = 0.0
+    for k in range(n):
+        x = t0 + (k + 0.5) * dt
+        y = interp(t, v, x)
+        ph = 2 * math.pi * freq * (x - t0)
+        re += y * math.cos(ph)
+        im += y * math.sin(ph)
+    return 2 * math.hypot(re, im) / n
+
+
+def settle_time(t, v, t_ref, tol_rel):
+    """Time after t_ref from which v stays within tol_rel of its final value."""
+    final = v[-1]
+    if final == 0:
+        raise MeasureError("final value is zero: no relative band")
+    band = abs(final) * tol_rel
+    last_out = None
+    for a, b in zip(t, v):
+        if a >= t_ref and abs(b - final) > band:
+            last_out = a
+    if last_out is None:
+        return 0.0
+    idx = t.index(last_out)
+    if idx + 1 >= len(t):
+        raise MeasureError("never settles inside the record")
+    return t[idx + 1] - t_ref
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError("dB of a non-positive ratio")
+    return 20 * math.log10(ratio)
+
+
+def worst(values, key=abs):
+    """The value of largest key (magnitude by default)."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    return max(values, key=key)
+
+
+# ---------------------------------------------------------------- the product
+
+def grid_errors(points, gain=1.0, vref=VREF_V, full_scale=FULL_SCALE_V):
+    """points: (x, y, w) in volts. Returns (product_error_pct, nonlinearity_pct, k).
+
+    product error: largest |w - gain*x*y/vref| over the grid, in % of full scale;
+    nonlinearity: largest |w - k*x*y| after the least-squares k, in % of full scale."""
+    points = list(points)
+    if len(points) < 4:
+        raise MeasureError("too few grid points")
+    sxx = sum((x * y) ** 2 for x, y, _ in points)
+    if sxx == 0:
+        raise MeasureError("the grid has no product")
+    k = sum(x * y * w for x, y, w in points) / sxx
+    err = max(abs(w - gain * x * y / vref) for x, y, w in points)
+    dev = max(abs(w - k * x * y) for x, y, w in points)
+    return 100 * err / full_scale, 100 * dev / full_scale, k
+
+
+def scale_factor(w_pp, w_pm, w_mp, w_mm, x=FULL_SCALE_V, y=FULL_SCALE_V):
+    """Scale factor W/(X*Y) from the four corners, free of the three offsets."""
+    return (w_pp - w_pm - w_mp + w_mm) / (4 * x * y)
+
+
+def drift_pct(sf_by_temp, ref_temp=27):
+    """Largest |sf(T)/sf(ref) - 1| in %."""
+    if ref_temp not in sf_by_temp or len(sf_by_temp) < 2:
+        raise MeasureError("need the reference temperature and another")
+    ref = sf_by_temp[ref_temp]
+    if ref == 0:
+        raise MeasureError("zero scale factor at the reference temperature")
+    return worst(100 * (sf / ref - 1) for tt, sf in sf_by_temp.items() if tt != ref_temp)
+
+
+# ---------------------------------------------------------------- bench posts
+
+def _emit(name, value, fmt="%.6g"):
+    if value is None or (isinstance(value, float) and (math.isnan(value) or math.isinf(value))):
+        raise MeasureError(f"{name}: no value")
+    print(f"{name} = {fmt % value}")
+
+
+def post_cal(d):
+    """cal: cycles to done, and the feedthrough's 1 MHz and 2 MHz components."""
+    t, (clk, rst, done) = read_wrdata(os.path.join(d, "cal_logic.txt"), 3)
+    tf, (w,) = read_wrdata(os.path.join(d, "cal_ft.txt"), 1)
+    ft_t0, ft_periods = read_marks(os.path.join(d, "cal_marks.txt"), 2)
+    half = max(clk) / 2
+    t_rel = first_crossing(t, rst, half, rising=True)
+    t_done = first_crossing(t, done, half, rising=True, after=t_rel)
+    _emit("cal_cycles", count_cycles(t, clk, t_rel, t_done, half), "%d")
+    span = round(ft_periods) / 1e6
+    a1 = fourier_amplitude(tf, w, 1e6, ft_t0, span)
+    a2 = fourier_amplitude(tf, w, 2e6, ft_t0, span)
+    _emit("feedthrough_db", db(a1 / FULL_SCALE_V), "%.3f")
+    _emit("feedthrough_2f_db", db(a2 / FULL_SCALE_V), "%.3f")
+
+
+def post_grid(d):
+    """grid: product error and nonlinearity from the staircase's plateaus."""
+    t, (x, y, w) = read_wrdata(os.path.join(d, "grid_xyw.txt"), 3)
+    t0, settle_first, step, n, avg = (gen_grid_stim.T0, gen_grid_stim.SETTLE_FIRST,
+                                      gen_grid_stim.STEP, gen_grid_stim.N, gen_grid_stim.AVG)
+    pts = []
+    for i in range(n):
+        for j in range(n):
+            # plateau (i, j) starts at t0 + i*(settle_first + (n-1)*step) + ...
+            start = t0 + i * (settle_first + (n - 1) * step) + (0 if j == 0 else settle_first + (j - 1) * step)
+            end = start + (settle_first if j == 0 else step)
+            a, b = end - avg, end
+            pts.append((window_mean(t, x, a, b), window_mean(t, y, a, b), window_mean(t, w, a, b)))
+    err, nl, k = grid_errors(pts)
+    _emit("product_error_pct", err, "%.4f")
+    _emit("nonlinearity_pct", nl, "%.4f")
+    _emit("gain", k * VREF_V, "%.5f")
+    pp = [p for p in pts if p[0] > 0.3 and p[1] > 0.3]
+    pm = [p for p in pts if p[0] > 0.3 and p[1] < -0.3]
+    if not pp or not pm:
+        raise MeasureError("no (+,+) or (+,-) corner in the grid")
+    _emit("sign_ok", 1 if (pp[0][2] > 0 and pm[0][2] < 0) else 0, "%d")
+
+
+def post_drift(d):
+    """drift: scale factor at each temperature from the four corners."""
+    vals = read_marks(os.path.join(d, "drift_marks.txt"), 15)
+    sf = {}
+    for k in range(3):
+        temp, pp, pm, mp, mm = vals[5 * k:5 * k + 5]
+        sf[int(round(temp))] = scale_factor(pp, pm, mp, mm)
+        _emit(f"sf_{int(round(temp))}c", sf[int(round(temp))] * VREF_V, "%.5f")
+    _emit("sf_drift_pct", abs(drift_pct(sf)), "%.4f")
+
+
+def post_startup(d):
+    """startup: settling of the bias current after the supply ramp."""
+    t, (ib,) = read_wrdata(os.path.join(d, "startup_ib.txt"), 1)
+    (t_ramp_end,) = read_marks(os.path.join(d, "startup_marks.txt"), 1)
+    _emit("settle_us", settle_time(t, ib, t_ramp_end, 0.01) * 1e6, "%.4f")
+    _emit("bias_ua", ib[-1] * 1e6, "%.5g")
+
+
+POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print("usage: measure.py " + "|".join(sorted(POSTS)), file=sys.stderr)
+        return 2
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        POSTS[argv[1]](d)
+    except MeasureError as e:
+        print(f"measure.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

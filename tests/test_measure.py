@@ -1,0 +1,293 @@
+"""Tests of benches/measure.py: known answers tight enough to catch a factor of 2,
+a swapped edge or sign; worst-of in both orders; missing and garbled input."""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def sampled(f, t0, t1, n):
+    t = [t0 + (t1 - t0) * k / (n - 1) for k in range(n)]
+    return t, [f(x) for x in t]
+
+
+def write_wrdata(path, t, *cols):
+    with open(path, "w") as fh:
+        for k, x in enumerate(t):
+            fh.write(" ".join(f"{v:.12e}" for v in [x] + [c[k] for c in cols]) + "\n")
+
+
+# ------------------------------------------------------------------ files
+
+def test_read_wrdata_known(tmp_path):
+    p = tmp_path / "d.txt"
+    write_wrdata(p, [0.0, 1e-9, 2e-9], [1.0, 2.0, 3.0], [-1.0, -2.0, -3.0])
+    t, (a, b) = measure.read_wrdata(str(p), 2)
+    assert t == [0.0, 1e-9, 2e-9] and a == [1.0, 2.0, 3.0] and b == [-1.0, -2.0, -3.0]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short.txt",
+                                  "wrdata_ragged.txt", "wrdata_nan.txt", "no_such_file.txt"])
+def test_read_wrdata_bad_input_fails(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(os.path.join(CASES, name), 2)
+
+
+def test_read_wrdata_wrong_column_count_fails(tmp_path):
+    p = tmp_path / "d.txt"
+    write_wrdata(p, [0.0, 1e-9], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(str(p), 2)
+
+
+def test_read_marks(tmp_path):
+    p = tmp_path / "m.txt"
+    p.write_text("2.75E-05 3\n")
+    assert measure.read_marks(str(p), 2) == [2.75e-05, 3.0]
+    with pytest.raises(MeasureError):
+        measure.read_marks(str(p), 3)
+    p.write_text("2.75E-05 abc\n")
+    with pytest.raises(MeasureError):
+        measure.read_marks(str(p), 2)
+    with pytest.raises(MeasureError):
+        measure.read_marks(str(tmp_path / "none.txt"), 1)
+
+
+# ------------------------------------------------------------------ waveforms
+
+def test_fourier_amplitude_known_sine_and_harmonic():
+    # 0.3 V at 1 MHz, 0.01 V at 2 MHz, an offset of 0.05 V
+    f = lambda x: 0.05 + 0.3 * math.sin(2 * math.pi * 1e6 * x) + 0.01 * math.cos(2 * math.pi * 2e6 * x)
+    t, v = sampled(f, 0.0, 5e-6, 20001)
+    a1 = measure.fourier_amplitude(t, v, 1e6, 1e-6, 3e-6)
+    a2 = measure.fourier_amplitude(t, v, 2e6, 1e-6, 3e-6)
+    with pytest.raises(MeasureError):
+        measure.fourier_amplitude(t, v, 1e6, 1e-6, 2.5e-6)
+    assert a1 == pytest.approx(0.3, rel=2e-3)
+    assert a2 == pytest.approx(0.01, rel=2e-2)
+
+
+def test_fourier_outside_record_fails():
+    t, v = sampled(lambda x: x, 0.0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.fourier_amplitude(t, v, 1e6, 0.5e-6, 3e-6)
+
+
+def test_count_cycles_and_edges():
+    # 10 MHz square wave from t=0; reset rises at 1.05 us, done at 2.25 us
+    period = 100e-9
+    t, clk = [], []
+    for k in range(60):
+        for frac, lvl in ((0.0, 0.0), (0.49, 0.0), (0.5, 1.8), (0.99, 1.8)):
+            t.append(k * period + frac * period)
+            clk.append(lvl)
+    # rising edges at 50 ns + k*100 ns; those in (1.05 us, 2.25 us] are k = 10..21
+    assert measure.count_cycles(t, clk, 1.05e-6, 2.25e-6, 0.9) == 12
+    with pytest.raises(MeasureError):
+        measure.count_cycles(t, clk, 2.25e-6, 1.05e-6, 0.9)
+
+
+def test_first_crossing_rising_and_falling_differ():
+    t = [0, 1, 2, 3, 4]
+    v = [0, 1, 0, 1, 0]
+    assert measure.first_crossing(t, v, 0.5, rising=True) == pytest.approx(0.5)
+    assert measure.first_crossing(t, v, 0.5, rising=False) == pytest.approx(1.5)
+    assert measure.first_crossing(t, v, 0.5, rising=True, after=1) == pytest.approx(2.5)
+    with pytest.raises(MeasureError):
+        measure.first_crossing(t, v, 2.0)
+
+
+def test_window_mean():
+    t, v = sampled(lambda x: 2 * x, 0.0, 1.0, 101)
+    assert measure.window_mean(t, v, 0.2, 0.4) == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, v, 0.4, 0.4)
+
+
+def test_settle_time():
+    # exponential approach to 20 (tau 1 us) after t=10 us: within 1 % after 4.605 us
+    f = lambda x: 20.0 * (1 - math.exp(-(x - 10e-6) / 1e-6)) if x > 10e-6 else 0.0
+    t, v = sampled(f, 0.0, 40e-6, 40001)
+    assert measure.settle_time(t, v, 10e-6, 0.01) == pytest.approx(4.605e-6, rel=2e-3)
+    t2, v2 = sampled(lambda x: 0.0, 0.0, 1.0, 5)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t2, v2, 0.0, 0.01)
+
+
+def test_worst_both_orders():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.0]) == -3.0
+    assert measure.worst([-3.0, 3.5]) == 3.5
+    assert measure.worst([3.5, -3.0]) == 3.5
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_db():
+    assert measure.db(0.01) == pytest.approx(-40.0)
+    with pytest.raises(MeasureError):
+        measure.db(0.0)
+
+
+# ------------------------------------------------------------------ product
+
+def grid(k, wos=0.0, cubic=0.0):
+    lv = [-0.4 + 0.1 * i for i in range(9)]
+    return [(x, y, k * x * y + wos + cubic * (x * y) ** 3) for x in lv for y in lv]
+
+
+def test_grid_errors_exact_product():
+    err, nl, k = measure.grid_errors(grid(2.5))
+    assert err == pytest.approx(0.0, abs=1e-9) and nl == pytest.approx(0.0, abs=1e-9)
+    assert k == pytest.approx(2.5)
+
+
+def test_grid_errors_gain_error_not_nonlinear():
+    # 5 % low gain: product error 5 % of full scale at the corner, no nonlinearity
+    err, nl, k = measure.grid_errors(grid(2.5 * 0.95))
+    assert err == pytest.approx(5.0, rel=1e-6)
+    assert nl == pytest.approx(0.0, abs=1e-9)
+    # a swapped sign is a 200 % error
+    err2, _, k2 = measure.grid_errors(grid(-2.5))
+    assert err2 == pytest.approx(200.0, rel=1e-6) and k2 < 0
+
+
+def test_grid_errors_offset_shows_as_nonlinearity():
+    # a 1 mV output offset is 0.25 % of full scale, in both figures
+    err, nl, _ = measure.grid_errors(grid(2.5, wos=1e-3))
+    assert err == pytest.approx(0.25, rel=1e-6)
+    assert nl == pytest.approx(0.25, rel=1e-6)
+
+
+def test_grid_errors_too_few_points_fails():
+    with pytest.raises(MeasureError):
+        measure.grid_errors([(0.1, 0.1, 0.01)])
+
+
+def test_scale_factor_cancels_offsets():
+    k, xo, yo, wo = 2.5, 3e-3, -2e-3, 5e-3
+    w = lambda x, y: k * (x + xo) * (y + yo) + wo
+    sf = measure.scale_factor(w(0.4, 0.4), w(0.4, -0.4), w(-0.4, 0.4), w(-0.4, -0.4))
+    assert sf == pytest.approx(k)
+
+
+def test_drift_pct_both_orders():
+    assert measure.drift_pct({27: 2.5, 0: 2.5 * 1.02, 85: 2.5 * 0.97}) == pytest.approx(-3.0)
+    assert measure.drift_pct({27: 2.5, 85: 2.5 * 0.97, 0: 2.5 * 1.02}) == pytest.approx(-3.0)
+    assert measure.drift_pct({0: 2.5 * 1.04, 27: 2.5, 85: 2.5 * 0.99}) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        measure.drift_pct({0: 1.0, 85: 1.0})
+
+
+# ------------------------------------------------------------------ posts
+
+def run_post(bench, d):
+    env = dict(os.environ, SIGNOFF_DIR=str(d))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), bench],
+                          env=env, capture_output=True, text=True)
+
+
+def test_post_drift_prints_figures(tmp_path):
+    k = 2.5
+    rows = []
+    for tc, kk in ((27, k), (0, k * 1.01), (85, k * 0.98)):
+        w = lambda x, y: kk * x * y + 1e-3
+        rows += [tc, w(.4, .4), w(.4, -.4), w(-.4, .4), w(-.4, -.4)]
+    (tmp_path / "drift_marks.txt").write_text(" ".join(f"{v:.10g}" for v in rows) + "\n")
+    r = run_post("drift", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["sf_drift_pct"]) == pytest.approx(2.0, rel=1e-4)
+    assert float(vals["sf_27c"]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_post_missing_files_fail(tmp_path):
+    for bench in ("cal", "grid", "drift", "startup"):
+        r = run_post(bench, tmp_path)
+        assert r.returncode != 0
+        assert r.stdout.strip() == ""
+
+
+def test_post_cal_known(tmp_path):
+    # clock from t = 0, reset released at 10.0 us, done just after the edge at 21.65 us:
+    # rising edges near 50 ns + k*100 ns in (10.0, 21.66] us: k = 100..216, 117 cycles
+    period = 100e-9
+    t, clk, rst, done = [], [], [], []
+    for k in range(260):
+        for frac, lvl in ((0.0, 0.0), (0.49, 0.0), (0.5, 1.8), (0.99, 1.8)):
+            x = k * period + frac * period
+            t.append(x)
+            clk.append(lvl)
+            rst.append(1.8 if x >= 10.0e-6 else 0.0)
+            done.append(1.8 if x >= 21.66e-6 else 0.0)
+    write_wrdata(tmp_path / "cal_logic.txt", t, clk, rst, done)
+    # W: 4 mV at 1 MHz and 1 mV at 2 MHz from 26.5 us
+    ft, w = sampled(lambda x: 4e-3 * math.sin(2 * math.pi * 1e6 * (x - 26.5e-6))
+                    + 1e-3 * math.sin(2 * math.pi * 2e6 * (x - 26.5e-6)), 26e-6, 31e-6, 5001)
+    write_wrdata(tmp_path / "cal_ft.txt", ft, w)
+    (tmp_path / "cal_marks.txt").write_text("2.75e-05 3\n")
+    r = run_post("cal", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert int(vals["cal_cycles"]) == 117
+    assert float(vals["feedthrough_db"]) == pytest.approx(20 * math.log10(4e-3 / 0.4), abs=0.02)
+    assert float(vals["feedthrough_2f_db"]) == pytest.approx(20 * math.log10(1e-3 / 0.4), abs=0.05)
+
+
+def test_post_grid_known(tmp_path):
+    import gen_grid_stim as g
+    lv = g.levels()
+    t, xs, ys, ws = [0.0], [0.0], [0.0], [0.0]
+    tt = g.T0
+    k = 2.5 * 0.97          # 3 % low gain
+    for i, x in enumerate(lv):
+        for j, y in enumerate(lv):
+            dur = g.SETTLE_FIRST if j == 0 else g.STEP
+            w = k * x * y + 2e-3 * x * y * y   # an even-in-y term: not a product
+            for at in (tt + 1e-9, tt + dur / 2, tt + dur):
+                t.append(at)
+                xs.append(x)
+                ys.append(y)
+                ws.append(w)
+            tt += dur
+    t.append(tt + 1e-7)
+    xs.append(xs[-1])
+    ys.append(ys[-1])
+    ws.append(ws[-1])
+    write_wrdata(tmp_path / "grid_xyw.txt", t, xs, ys, ws)
+    r = run_post("grid", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    # gain error: 3 % of full scale at the corners, plus the extra term there
+    assert float(vals["product_error_pct"]) == pytest.approx(100 * (0.03 * 0.4 + 2e-3 * 0.4**3) / 0.4, rel=0.05)
+    assert float(vals["gain"]) == pytest.approx(0.97, rel=1e-3)
+    assert float(vals["nonlinearity_pct"]) == pytest.approx(100 * 2e-3 * 0.4**3 / 0.4, rel=0.05)
+    assert vals["sign_ok"] == "1"
+
+
+def test_post_startup_known(tmp_path):
+    t, ib = sampled(lambda x: 15e-6 * (1 - math.exp(-(x - 10e-6) / 0.5e-6)) if x > 10e-6 else 0.0,
+                    0.0, 30e-6, 30001)
+    write_wrdata(tmp_path / "startup_ib.txt", t, ib)
+    (tmp_path / "startup_marks.txt").write_text("1e-05\n")
+    r = run_post("startup", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["settle_us"]) == pytest.approx(0.5 * math.log(100), rel=5e-3)
+    assert float(vals["bias_ua"]) == pytest.approx(15.0, rel=1e-3)
+
+
+def test_grid_stim_is_generated():
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_grid_stim.py")],
+                         capture_output=True, text=True, check=True).stdout
+    with open(os.path.join(ROOT, "benches", "grid_stim.spice")) as fh:
+        assert fh.read() == out

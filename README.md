@@ -1,0 +1,112 @@
+# rank_product
+
+rank_product is a four-quadrant translinear multiplier macro on SKY130 for the
+weight-times-activation path of an analog inference accelerator. It takes two
+differential inputs X and Y of +/-0.4 V around a 0.9 V common mode and gives
+W = (Rf/Rd)·X·Y/Vref, +/-0.4 V differential, with Rf = Rd and the bench's
+Vref = V(refp) - V(refn) = 0.4 V. A weak-inversion MOS translinear core (log
+pair and Gilbert quad) does the multiplying; the macro then runs the classic
+setting-up procedure of a four-quadrant multiplier on chip, nulling the X offset,
+then the Y offset, then the output offset, each by comparing the output in one
+input state and in its mirror through an offset-storing comparator, and holds
+each result in a 6-bit trim DAC. Supply 1.62 to 1.98 V, 0 to 85 C, one 10 MHz
+clock from the bench.
+
+## Block diagram
+
+```
+ xp,xn ─►[mux_x]─►[vi_x: boosted V-to-I + PMOS fold]══► I_T(1±x) ══►[logpair]──gp,gn──┐
+ refp,refn ─┬─────►[vi replica]─► rp ─►[bias: ×2/3 loop, start-up, bias_ok]─► tails   │
+            └─► mux_x, mux_y                 │ DC cancel, I_B, DAC gate line, vs       ▼
+ yp,yn ─►[mux_y]─►[vi Y]═══ tails I_T(1±y) ═══════════════════════════════════► [quad] ═(crossed)═►[tia]═► wp,wn
+                       [dac_x]►gp,gn      [dac_y]►quad sources       [dac_w]►tia inputs
+ wp,wn ─►[comp: swap → caps → 3-stage preamp (offset storage) → StrongARM → SR]─► cmp ─►[sar]
+                          [sar] ─► mux states, comparator phases, codes, half units, done, sat
+```
+
+Cells (one block a file, hand-written SPICE, kit devices only): cells/vi.spice
+(vi for Y and the replica, vi_x for X), logpair.spice, quad.spice, core.spice
+(the matched core: the three above), bias.spice, tia.spice, dac.spice, comp.spice,
+mux.spice, and the analog top rank_product.spice. The search logic is
+rtl/sar.sv (SystemVerilog); in the benches it runs inside ngspice through
+XSPICE d_cosim and Icarus (rtl/sar_harness.spice), and every logic output reaches
+an analog gate only through kit standard cells (sky130_fd_sc_hd).
+
+## Results
+
+Every figure below is from the schematic (no layout is drawn yet) with estimated
+wire loads, from one whole `signoff run signoff/rank_product.toml` of this
+version (corners tt_1v80_27c, ss_1v62_0c, ff_1v98_85c; 8 fixed-seed mismatch
+samples where the row asks for them), transcribed from its spec/table.md. The
+verdict of that run is SIGNOFF OPEN: what is missed or not built stands in
+signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Range | Status |
+|---|---|---|---|---|---|---|
+| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, typical corner | at most 10 | 3.7677 | %FS | tt_1v80_27c | 3.7677 .. 3.7677 | met on the schematic |
+| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, every corner | at most 10 | 6.5045 | %FS | ss_1v62_0c | 0.8038 .. 6.5045 | met on the schematic |
+| X-to-output feedthrough, Y = 0, X full scale at 1 MHz, codes from the search; dB of full-scale output | at most -40 | -50.626 | dB | ss_1v62_0c sample 2 | -99.016 .. -50.626 | met on the schematic |
+| Output offset at X = Y = 0 after calibration, magnitude | at most 1 | 0.14404 | %FS | ff_1v98_85c sample 1 | 0.011684 .. 0.14404 | met on the schematic |
+| Calibration, reset release to done, in cycles of the 10 MHz clock | at most 200 | 152 | cycles | ss_1v62_0c sample 2 | 124 .. 152 | met on the schematic |
+| Largest deviation from the best-fit product k*X*Y over the 9 by 9 grid, after calibration | at most 1 | 0.6186 | %FS | ss_1v62_0c | 0.3806 .. 0.6186 | met on the schematic |
+| Product -3 dB bandwidth on Y, X at full scale | at least 10 | 15.74 | MHz | ss_1v62_0c | 15.74 .. 24.055 | met on the schematic |
+| Largest scale-factor change from its 27 C value over 0 to 85 C, no mismatch, magnitude | at most 3 | 2.8435 | % | ff_1v98_85c | 2.5173 .. 2.8435 | met on the schematic |
+| Supply current, calibrated and idle at X = Y = 0, clock running | at most 500 | 353.13 | uA | tt_1v80_27c | 353.13 .. 353.13 | met on the schematic |
+| Phase margin of the output amplifier's differential feedback loop, loaded by its next stage | at least 60 | 78.344 | deg | ff_1v98_85c | 78.344 .. 95.985 | met on the schematic |
+| Phase margin of the output amplifier's common-mode feedback loop | at least 45 | 76.848 | deg | ff_1v98_85c | 76.848 .. 85.156 | met on the schematic |
+| Self-biased core bias: end of a 10 us supply ramp to within 1% of its final value | at most 10 | 6.6575 | us | ss_1v62_0c | 4.8675 .. 6.6575 | met on the schematic |
+| Self-biased core bias current after the supply ramp (nA where it stays off) | at least 1 | 13.463 | uA | ss_1v62_0c | 13.463 .. 17.203 | met on the schematic |
+| Model against transistors on the 9 by 9 DC product grid, largest difference; parameters from this corner's block runs | at most 1 |  | %FS |  |  | not measured |
+| Third harmonic on Y, X at full scale, from the model | at most -46 |  | dBc |  |  | not measured (stretch) |
+| Self-checking bench of the search logic around the model | at most 0 |  | failures |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  | not measured |
+| Detailed-route violations of the search logic in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  | not measured |
+| Worst setup slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
+| Worst hold slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
+| X offset before calibration, referred to X | no limit | -4.5644 | mV | tt_1v80_27c sample 1 | -8.8829 .. 11.561 | measured on the schematic (stretch) |
+| Y offset before calibration, referred to Y | no limit | 0.32697 | mV | tt_1v80_27c sample 1 | -0.71053 .. 2.1421 | measured on the schematic (stretch) |
+| Output offset before calibration | no limit | -2.0613 | mV | tt_1v80_27c sample 1 | -4.1944 .. 11.784 | measured on the schematic (stretch) |
+| X offset after calibration, referred to X | no limit | 0.41613 | mV | tt_1v80_27c sample 1 | -0.63998 .. 0.72376 | measured on the schematic (stretch) |
+| Y offset after calibration, referred to Y | no limit | -0.49207 | mV | tt_1v80_27c sample 1 | -1.1929 .. 0.64059 | measured on the schematic (stretch) |
+| R1: comparator residual input offset after offset storage, worst of swap 0/1 and Vd_A 0, +/-30 mV | at most 0.25 | 0.058594 | mV | ff_1v98_85c sample 1 | 0.0039062 .. 0.058594 | met on the schematic |
+| Comparator: latch rise to out valid at the smallest overdrive tried | at most 30 | 1.6746 | ns | ss_1v62_0c sample 4 | 0.59551 .. 1.6746 | met on the schematic |
+| Comparator supply current with en = 0 (it is off after calibration) | at most 100 | 1.2334 | nA | ff_1v98_85c sample 3 | 0.084341 .. 1.2334 | met on the schematic |
+| Comparator input load while sampling (the amplifier's phase margin assumes 100 fF) | at most 100 | 94.057 | fF | ss_1v62_0c sample 4 | 73.03 .. 94.057 | met on the schematic |
+| Comparator's own input-referred rms noise at a decision, an estimate from .noise | no limit | 134.3 | uV | tt_1v80_27c sample 1 | 133.11 .. 173.63 | measured on the schematic (stretch) |
+| R6: input mux on-resistance, worst path over 0.7-1.1 V | at most 5 | 1.8675 | kOhm | ss_1v62_0c | 0.38028 .. 1.8675 | met on the schematic |
+| R2: smallest step of the trim DAC between adjacent codes (monotonic with margin) | at least 0.5 | 0.69546 | LSB | ff_1v98_85c sample 2 | 0.69546 .. 0.96897 | met on the schematic |
+| The half-size unit's shift, which centres the search's residual on zero | at least 0.4, at most 0.6 | 0.47476 | LSB | ss_1v62_0c | 0.47476 .. 0.50418 | met on the schematic |
+| R5: least \|Vds\| - \|Vdsat\| over the converters, fold, quad, tails and DC cancel at full-scale inputs | at least 50 | 119.01 | mV | ff_1v98_85c | 119.01 .. 145.78 | met on the schematic |
+| X converter's largest deviation from a straight line over +/-0.4 V | at most 0.1 | 0.065094 | %FS | ff_1v98_85c | 0.0030928 .. 0.065094 | met on the schematic |
+| Y converter's largest deviation from a straight line over +/-0.4 V (the budget's V-to-I share) | at most 0.2 | 0.39459 | %FS | ff_1v98_85c | 0.31722 .. 0.39459 | missed on the schematic |
+| R4: W has the product's sign at (+,+) and (+,-) | at least 1 | 1 | flag | tt_1v80_27c | 1 .. 1 | met on the schematic |
+| R9: the bias current an .op finds at full supply (zero current is no DC solution) | at least 1 | 13.463 | uA | ss_1v62_0c | 13.463 .. 17.203 | met on the schematic |
+| Rms noise of an X-trim decision referred to X, estimate from .noise (the comparator residual's share) | at most 0.25 | 0.45277 | mV | ff_1v98_85c | 0.44799 .. 0.45277 | missed on the schematic |
+| Rms noise of a Y-trim decision referred to Y, estimate from .noise | at most 0.25 | 0.38679 | mV | ff_1v98_85c | 0.37351 .. 0.38679 | missed on the schematic |
+| Rms noise of an output-trim decision referred to W, estimate from .noise | at most 0.25 | 0.38442 | mV | ff_1v98_85c | 0.36474 .. 0.38442 | missed on the schematic |
+
+## Commands
+
+    make sim     the main job: the grid bench at the typical corner (calibration,
+                 idle current, the 9 x 9 product grid), printing its figures
+    make test    pytest (measurement code, search logic), then `signoff run` on
+                 every configuration in signoff/
+    .ci/run      what CI runs: installs what the tests use, then `make test`
+
+The project needs the `signoff` tool (the project's sign-off command; `signoff
+help` describes it), ngspice 45 with XSPICE, Icarus Verilog and the sky130A kit
+under $PDK_ROOT. The last line `signoff run` prints is its verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, signoff/pending, which CI prints; every row, cell and fault of
+the specification not met or not built yet stands there with its reason.
+
+## Files
+
+- cells/ the circuits; rtl/ the search logic and its ngspice harness; tb/ its
+  Icarus bench; benches/ the ngspice decks, benches/measure.py (the post script
+  for figures that need more than a meas) and the generated grid stimulus.
+- signoff/rank_product.toml the sign-off configuration (it includes the locked
+  limits, signoff/rank_product.limits.toml); signoff/pending the open items.
+- docs/failures.md the design failures met and their fixes; docs/review.md the
+  design review's findings with their tests; doc/design_review.rst the cases of
+  the second review that held.

@@ -1,0 +1,129 @@
+# Design failures met, with cause and fix
+
+Each entry names the block, what failed, why, and what changed. Figures are from
+the schematic (signoff sim at the corner named), unless an entry says otherwise.
+
+## V-to-I converters: body effect puts n into the scale factor
+- Failed: the plain degenerated pair (vi) with its nfet_01v8_lvt bulk at vss gave
+  Reff = 50.5 kOhm for Rd = 40 kOhm at tt (55.6 k at ss, 46.1 k at ff): the source
+  follows the gate with a gain of 1/n, so Reff = n*Rd + 2/gm. With X and the replica
+  matched (the plan's pairing), the scale factor would be Rd/Reff_Y, about 0.79.
+- Cause: the scale factor is Rf*Reff_replica/(Rd*Reff_X*Reff_Y): one converter's
+  error is left over whichever two match.
+- Fix: the X converter (vi_x) is gm-boosted (a flipped voltage follower with a
+  PMOS feedback device) with its sense followers' bulk at their sources, so its
+  Reff is Rd (39.6 kOhm at tt, x_lin 0.04 % of full scale); the Y converter and
+  the replica are the same plain pair, whose Reff cancel. Y stays plain, so the
+  bandwidth row's path has no feedback loop in it. This departs from the plan,
+  which boosted Y and matched X to the replica.
+
+## vi_x: sense follower out of saturation at ss
+- Failed: with feedback and output devices pfet_01v8_lvt 40/6, at ss, 1.62 V, 0 C
+  and a 1.1 V input the sense follower had 65 mV across it (drain 0.66 V, source
+  0.59 V): PMOS lvt |Vt| reaches 0.67 V there, and Vov 0.29 V at 24 uA.
+- Fix: 80/4 (320 um2, still inside the offset budget): Vov 0.17 V, the follower
+  keeps 0.22 V at ss; the bench vi prints the saturation margin at each corner.
+
+## Start-up pull-down: no operating point at ss
+- Failed: a stack of 0.42/20 nfet_01v8 (and one such device alone) with its gate
+  at vdd gave no operating point in ngspice at ss_1v62_0c ("timestep too small",
+  every node NaN), whatever else the circuit held; at tt it converged.
+- Cause: that narrow long device at full gate drive in the ss model (found by
+  removing devices one group at a time).
+- Fix: one 1/20 nfet (about 3 uA) against an 8-unit copy of I_T; the start-up
+  still turns off above about a seventh of the final current.
+
+## Trim DAC: its own 25 nA reference diode could not settle
+- Failed: in the first whole-circuit cal run at tt every code ended at 63 and the
+  trims had no effect: the DAC gate line (about 44 pF of 20 um long unit gates)
+  was charged by the reference diode's 0.8 uA alone; it was still 0.4 V from its
+  level 15 us after power-up (small-signal time constant about 3 us).
+- Fix: the units mirror the bias loop's diode mp0 (24 uA, strong inversion):
+  the gate line settles in about 0.1 us. The cell's port iu became vg; dac_w's
+  half-size unit comes from a width parameter (wu = 0.42).
+
+## Trim DAC: non-monotonic with width-scaled bits
+- Failed: bits made of one device 2^k units wide (W = 4*2^k, L = 20) gave a
+  smallest step of -0.18 LSB at tt without mismatch, and the half unit (W = 2)
+  carried a whole unit's current (1.04 LSB shift for 0.5 designed).
+- Cause: width effects of the pfet_01v8 model at W = 2 and 4 um differ from those
+  at 128 um, so the weights are not binary.
+- Fix: each bit is 2^k fingers of the unit's width (nf = 2^k), and the half unit
+  is two units in series: steps 0.97 to 1.03 LSB at the three corners without
+  mismatch, 0.84 LSB or more in 8 samples; half unit 0.54 LSB.
+
+## Log-pair common source: a diode would move the wrong way
+- Found before building: a diode-connected device at vs puts the core 0.1 V
+  lower at ff, hot, where the Y converter's sources sit highest, and higher at
+  ss, where the X fold's outputs have the least room. The window for vs is
+  0.68-0.90 V at ss and 0.80-1.33 V at ff.
+- Fix: vs is held at vcm (0.9 V) by a PMOS follower and a small OTA in bias.
+
+## Search logic in ngspice (d_cosim with Icarus)
+- Failed: one cal run in 27 (ss, sample 6) printed "Error: time reversal
+  (1.0465613e-05->1.046529817e-05) in Icarus Shim VPI!" and was voided, though it
+  calibrated normally. Cause: d_cosim cannot abandon a timestep; when ngspice
+  rejected a step the logic had already run 0.3 ns ahead, and the shim reports any
+  step back longer than one tick of the logic's time precision, which was 1 ps.
+  Fix: the logic's timescale is 1ns/1ns (its events sit on a 100 ns clock), so a
+  step back shorter than 1 ns is absorbed; the 24 cal runs at ss then ran clean.
+- Failed: a single 35-bit output port hung ngspice with no error. Cause: Icarus's
+  shim handles ports of at most 32 bits. Fix: two output vectors (17 and 18 bits).
+- Failed: a sim_args path with upper-case letters hung the run with no error.
+  Cause: ngspice lowers the case of the path, so Icarus finds no file. Fix: the
+  decks name the vvp through $ROOT, which signoff links into the run's folder.
+
+## Output amplifier (tia)
+- Low loop gain at ff (48-52 dB) in a plain two-stage design: the PMOS first-stage
+  loads had only the output PMOS's Vsg (0.35 V) and went into triode. Fix: a
+  folded-cascode first stage with an NMOS second stage (93 dB).
+- A stuck-low operating point (outputs at 0 V, inputs at Rf * 4 uA, pair off, CMFB
+  unable to recover). Fix: the anti-latch devices ms1/ms2 and a CMFB path through
+  the mirror mp9.
+- A zero-current bias state: a cascode gate derived from vbp biased vbp's own
+  reference. Fix: the cascode gates come from vcm.
+- Common-mode phase margin 55 deg: eight 40 kOhm sense units a side put a pole
+  near 5 MHz. Fix: four units a side and a 0.13 pF bypass.
+- Output common-mode error 37 mV over 8 samples with small mirrors. Fix: L = 4 um
+  NMOS and L = 2 um PMOS mirrors (21 mV worst now; still the weak spot).
+- In place, the differential loop first showed 56 deg of phase margin and 60 dB
+  of loop gain (limit 60 deg). Two causes: the loop bench's probe nodes were named
+  like the bench's Y inputs (a 1 kOhm load on the amplifier outputs: a bench
+  error, renamed), and the quad's 600 um wide drains put about 1.5 pF on each
+  amplifier input. Fix: log pair and quad at 150/2 (the same area, a quarter of
+  the drain capacitance): 88 / 95 / 77 deg at tt / ss / ff.
+
+## Comparator (comp)
+- ngspice's default step control stepped over the StrongARM's sub-ns
+  regeneration and decided a 1 mV input with the wrong sign. Fix: .option
+  trtol=1 in every deck that runs the comparator (comp, cal, grid).
+- A NAND SR latch loaded the StrongARM's nodes unequally (0.13 mV offset that
+  depends on the previous decision, without mismatch). Fix: equal inverters on
+  both nodes, then a NOR SR latch.
+- Two preamp stages left 0.25 mV in the worst of 8 samples at tt (latch offset
+  and stage 2's output offset over a gain of about 90). Fix: a third stage,
+  released with stage 2 (gain about 840): 0.059 mV worst over the three corners.
+- A PMOS half in stage 1's storage switch injected 0.5-0.7 mV onto its small gate
+  node. Fix: an NMOS-only minimum switch there.
+- NMOS-only switches in stages 2 and 3 did not settle at ss (120 mV off balance
+  when sample fell). Fix: transmission gates there.
+- A 242 fF stage-2 coupling cap slowed stage 1's settling past the release delay.
+  Fix: 100 fF.
+- .noise in the compare phase floated the held gates to 0 V (gain 1e-4). Fix:
+  1 GOhm noiseless bench resistors from gate to drain in the noise runs only.
+
+## Bias loop mirrors: scale-factor drift
+- Failed: sf_drift_pct 3.42 at tt, 3.62 at ss (sf 1.0018 at 27 C, 1.0194 at 0 C,
+  0.9675 at 85 C at tt; limit 3), schematic, drift bench.
+- Cause (found by reading the loop's currents at 0, 27 and 85 C): the 2/3 mirror
+  mp1/mp0 ran at 0.675 to 0.678 instead of 0.667 (mp1 at 1.18 V, mp0 at 0.67 V),
+  and the replica's plus tail moved from 0.996 to 1.002 of the reference diode's
+  current over 0 to 85 C (its drain follows the replica's source, the diode's its
+  own Vgs, which move apart with temperature); the loop multiplies these errors.
+  Two tries that missed: V-to-I pairs at L = 1 (drift 3.24 %) and bulk at source
+  for the Y and replica pairs (no change); both undone.
+- Fix (design review R8): mp0 and mp1 in a low-voltage cascode at one Vds (ratio
+  0.6668 to 0.6671 over temperature), and the NMOS mirrors at L = 8: 2.52 / 2.56 /
+  2.84 % at tt / ss / ff. The longer tails put 40 pF on the reference node, which
+  slowed start-up to 15 us at ss with the 2 uA start-up injector; the injector
+  went to about 12 uA (settle 4.9 / 6.7 / 4.9 us).
