@@ -1,19 +1,4 @@
-rank_product cal: power-up, calibration, offsets after it, feedthrough, offsets before it
-* The whole circuit with its search logic (d_cosim). The supply ramps from 0 to vdd
-* in 10 us and reset is released at the ramp's end. Calibration then runs; from
-* 30.5 us (205 cycles after release, past the 200-cycle limit; the deck prints no
-* offsets if the search is not done by then) the bench measures with the codes
-* the search found:
-*   30.5-33.0 us  X offset (X = 0, Y = +/-0.4 V), Y offset (Y = 0, X = +/-0.4 V),
-*                 output offset (X = Y = 0), 500 ns a state, mean of the last 100 ns
-*   33.0-37.0 us  X full scale at 1 MHz, Y = 0: the 1 MHz Fourier component of W
-*                 over the last 3 periods is the feedthrough (2 MHz printed beside)
-*   37.0 us       reset again: codes back to 32 (the values before calibration)
-*   37.5-40.0 us  the same offsets at the reset codes
-* Offsets are referred to their input with the nominal scale W = X*Y/Vref:
-* X_os = (W(Y=+0.4) - W(Y=-0.4))/2, Y_os likewise, W_os = W(0,0).
-* Inputs, references, clock and reset enter through 1 kOhm (clock 50 Ohm) with
-* 1 ns edges; the outputs carry the macro's 0.5 pF load a side.
+rank_product cal: calibration, offsets after and before it, feedthrough, calibrated grid
 .include $ROOT/cells/rank_product.spice
 .model sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"]
 .include $ROOT/rtl/sar_harness.spice
@@ -29,17 +14,20 @@ vrn0 refn0 0 {0.7 + 0}
 rcm vcm0 vcm 1k
 rrp refp0 refp 1k
 rrn refn0 refn 1k
-* X and Y: steps (PWL, 1 ns edges) plus the 1 MHz burst (two sines 4 periods apart cancel after it)
-vxs xs 0 pwl(0 0 31.5u 0 31.501u 0.4 32u 0.4 32.001u -0.4 32.5u -0.4 32.501u 0
-+ 38.5u 0 38.501u 0.4 39u 0.4 39.001u -0.4 39.5u -0.4 39.501u 0)
-vxb1 xb1 xs sin(0 0.4 1meg 33u)
-vxb2 xb xb1 sin(0 -0.4 1meg 37u)
-vys ys 0 pwl(0 0 30.5u 0 30.501u 0.4 31u 0.4 31.001u -0.4 31.5u -0.4 31.501u 0
-+ 37.5u 0 37.501u 0.4 38u 0.4 38.001u -0.4 38.5u -0.4 38.501u 0)
-e_xp xp0 vcm0 vol='v(xb)/2'
-e_xn xn0 vcm0 vol='-v(xb)/2'
-e_yp yp0 vcm0 vol='v(ys)/2'
-e_yn yn0 vcm0 vol='-v(ys)/2'
+* X and Y steps: offsets after calibration from 28 us, before it (reset codes) from 49 us
+* X burst, 30.5-33.5 us: two sines three periods apart cancel after it
+vxs xs 0 pwl(0 0 29u 0 29.001u 0.4 29.5u 0.4 29.501u -0.4 30u -0.4 30.001u 0
++ 50u 0 50.001u 0.4 50.5u 0.4 50.501u -0.4 51u -0.4 51.001u 0)
+vxb1 xb1 xs sin(0 0.4 1meg 30.5u)
+vxb2 xb xb1 sin(0 -0.4 1meg 33.5u)
+vys ys 0 pwl(0 0 28u 0 28.001u 0.4 28.5u 0.4 28.501u -0.4 29u -0.4 29.001u 0
++ 49u 0 49.001u 0.4 49.5u 0.4 49.501u -0.4 50u -0.4 50.001u 0)
+* the calibrated 9 by 9 grid, 33.5 to 48.35 us (generated)
+.include $ROOT/benches/cal_grid_stim.spice
+e_xp xp0 vcm0 vol='v(xg)/2'
+e_xn xn0 vcm0 vol='-v(xg)/2'
+e_yp yp0 vcm0 vol='v(yg)/2'
+e_yn yn0 vcm0 vol='-v(yg)/2'
 rxp xp0 xp 1k
 rxn xn0 xn 1k
 ryp yp0 yp 1k
@@ -48,7 +36,8 @@ ryn yn0 yn 1k
 * the clock starts 1 us before reset is released
 vclk clk0 0 pulse(0 {vdd} 9.05u 1n 1n 49n 100n)
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd} 37u {vdd} 37.001u 0)
+* reset released at the ramp's end, asserted again at 48.5 us (codes back to 32)
+vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd} 48.5u {vdd} 48.501u 0)
 rrst rst0 rst_n 1k
 * macro load
 clwp wp 0 0.5p
@@ -64,28 +53,31 @@ xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latc
 .control
 save v(wp) v(wn) v(l_clk) v(l_rst_n) v(done) v(sat) v(cx0) v(cx1) v(cx2) v(cx3) v(cx4) v(cx5)
 + v(cy0) v(cy1) v(cy2) v(cy3) v(cy4) v(cy5) v(cw0) v(cw1) v(cw2) v(cw3) v(cw4) v(cw5)
-tran 10n 40u
++ v(xp) v(xn) v(yp) v(yn)
+* a 50 ns step ceiling: the figures agree with a 10 ns one to 0.001 %FS at tt in
+* 58 % of the CPU time; the clock's edges and the step control set the steps
+tran 10n 51.5u 0 50n
 let w = v(wp) - v(wn)
-* logic state: done high before the measurements start, codes at 24 us
-meas tran done_at_t find v(done) at=30.5u
-meas tran bx0 find v(cx0) at=30.5u
-meas tran bx1 find v(cx1) at=30.5u
-meas tran bx2 find v(cx2) at=30.5u
-meas tran bx3 find v(cx3) at=30.5u
-meas tran bx4 find v(cx4) at=30.5u
-meas tran bx5 find v(cx5) at=30.5u
-meas tran by0 find v(cy0) at=30.5u
-meas tran by1 find v(cy1) at=30.5u
-meas tran by2 find v(cy2) at=30.5u
-meas tran by3 find v(cy3) at=30.5u
-meas tran by4 find v(cy4) at=30.5u
-meas tran by5 find v(cy5) at=30.5u
-meas tran bw0 find v(cw0) at=30.5u
-meas tran bw1 find v(cw1) at=30.5u
-meas tran bw2 find v(cw2) at=30.5u
-meas tran bw3 find v(cw3) at=30.5u
-meas tran bw4 find v(cw4) at=30.5u
-meas tran bw5 find v(cw5) at=30.5u
+* codes found, read at 28 us (180 cycles after release)
+meas tran done_at_t find v(done) at=28u
+meas tran bx0 find v(cx0) at=28u
+meas tran bx1 find v(cx1) at=28u
+meas tran bx2 find v(cx2) at=28u
+meas tran bx3 find v(cx3) at=28u
+meas tran bx4 find v(cx4) at=28u
+meas tran bx5 find v(cx5) at=28u
+meas tran by0 find v(cy0) at=28u
+meas tran by1 find v(cy1) at=28u
+meas tran by2 find v(cy2) at=28u
+meas tran by3 find v(cy3) at=28u
+meas tran by4 find v(cy4) at=28u
+meas tran by5 find v(cy5) at=28u
+meas tran bw0 find v(cw0) at=28u
+meas tran bw1 find v(cw1) at=28u
+meas tran bw2 find v(cw2) at=28u
+meas tran bw3 find v(cw3) at=28u
+meas tran bw4 find v(cw4) at=28u
+meas tran bw5 find v(cw5) at=28u
 let cx = 0
 let cy = 0
 let cw = 0
@@ -143,20 +135,20 @@ end
 if bw5 > 0.9
   let cw = cw + 32
 end
-meas tran sat_at_t find v(sat) at=30.5u
-* offsets after calibration
-meas tran wa_yp avg w from=30.9u to=31u
-meas tran wa_ym avg w from=31.4u to=31.5u
-meas tran wa_xp avg w from=31.9u to=32u
-meas tran wa_xm avg w from=32.4u to=32.5u
-meas tran wa_00 avg w from=32.9u to=33u
+meas tran sat_at_t find v(sat) at=28u
+* offsets after calibration: mean of the last 100 ns of each 500 ns state
+meas tran wa_yp avg w from=28.4u to=28.5u
+meas tran wa_ym avg w from=28.9u to=29u
+meas tran wa_xp avg w from=29.4u to=29.5u
+meas tran wa_xm avg w from=29.9u to=30u
+meas tran wa_00 avg w from=30.4u to=30.5u
 * offsets before calibration (reset codes)
-meas tran wb_yp avg w from=37.9u to=38u
-meas tran wb_ym avg w from=38.4u to=38.5u
-meas tran wb_xp avg w from=38.9u to=39u
-meas tran wb_xm avg w from=39.4u to=39.5u
-meas tran wb_00 avg w from=39.9u to=40u
-meas tran rst_at_t find v(l_rst_n) at=37.5u
+meas tran wb_yp avg w from=49.4u to=49.5u
+meas tran wb_ym avg w from=49.9u to=50u
+meas tran wb_xp avg w from=50.4u to=50.5u
+meas tran wb_xm avg w from=50.9u to=51u
+meas tran wb_00 avg w from=51.4u to=51.5u
+meas tran rst_at_t find v(l_rst_n) at=49u
 if done_at_t > 0.9 and rst_at_t < 0.3
   let x_after = 1000*(wa_yp - wa_ym)/2
   let y_after = 1000*(wa_xp - wa_xm)/2
@@ -175,14 +167,17 @@ if done_at_t > 0.9 and rst_at_t < 0.3
   echo "y_offset_before_mv = $&y_before"
   echo "out_offset_before_mv = $&out_before"
 else
-  echo "cal: the search was not done at 30.5 us, or reset did not return; no offsets printed"
+  echo "cal: the search was not done at 28 us, or reset did not return; no offsets printed"
 end
 * for the post script: cycles to done, feedthrough
 set wr_singlescale
 wrdata cal_logic.txt v(l_clk) v(l_rst_n) v(done)
 wrdata cal_ft.txt w
-let ftt0 = 34e-6
-let ftn = 3
+let x = v(xp) - v(xn)
+let y = v(yp) - v(yn)
+wrdata cal_grid_xyw.txt x y w
+let ftt0 = 31.5e-6
+let ftn = 2
 echo "$&ftt0 $&ftn" > cal_marks.txt
 .endc
 .end

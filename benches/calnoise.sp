@@ -1,17 +1,12 @@
 rank_product calnoise: noise of a calibration decision, an estimate from .noise
-* ngspice has no periodic noise analysis and its devices are silent in a
-* transient, so the noise a calibration decision sees is estimated here from .noise
-* of the analog top in place (core shot noise, converters, amplifier, Rf), with
-* the search logic held in reset and the calibration's input states applied at
-* the pins: X trim (X = 0, Y = +0.4 V), Y trim (X = +0.4 V, Y = 0), output trim
-* (X = Y = 0). For each state the spectrum of W is weighted by the comparator's two
-* views of it, single poles at FC_HOLD (the held sample: stage 1 of the preamp
-* while stage 2 stores) and FC_CMP (the compare phase), 10 MHz and 4 MHz, the
-* comparator bench's tt figures (benches/comp.sp prints bw_mhz); the two samples
-* are 300 ns apart, far longer than W's correlation time, so their variances add.
-* A decision compares twice the offset, so the noise referred to the trim's
-* input is sqrt(sA^2 + sB^2)/2 (x/y/w_decision_noise_mv). The comparator's own
-* noise (comp bench, noise_uv) is not included.
+
+* The noise of a decision is estimated from .noise of the analog top in each trim's
+* state, with the search logic held in reset, because ngspice has no periodic noise
+* analysis and its devices are silent in a transient. The comparator sees W twice,
+* as the sample that its stages 2 and 3 hold when they open and at the decision,
+* each through a single pole (fh and fc below). The two views are 270 ns apart, far
+* beyond W's correlation time, so their variances add, and a decision compares twice
+* the offset. The comparator's own noise (comp bench, noise_uv) is not included.
 .include $ROOT/cells/rank_product.spice
 .include $ROOT/benches/reset_logic.spice
 
@@ -33,7 +28,7 @@ rxn xn0 xn 1k
 ryp yp0 yp 1k
 ryn yn0 yn 1k
 vclk clk 0 0
-* the .noise input (the output noise does not depend on it)
+* the output noise does not depend on this input
 vnz nz 0 dc 0 ac 1
 rnz nz 0 1k
 vrst rst_n 0 0
@@ -47,61 +42,57 @@ xrl vdd xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw reset_logic
 
 .control
-let fh = 10e6
-let fcm = 4e6
-* x trim's state
-alter vxd dc = 0
-alter vyd dc = 0.4
-noise v(wp,wn) vnz dec 20 10k 2g
-setplot noise1
-let f = frequency
-let s2 = onoise_spectrum*onoise_spectrum
-let n = length(f)
-let ga = s2/(1 + (f/const.fh)^2)
-let gb = s2/(1 + (f/const.fcm)^2)
-let df = f[1,n-1] - f[0,n-2]
-let va = mean(0.5*(ga[1,n-1] + ga[0,n-2])*df)*(n-1)
-let vb = mean(0.5*(gb[1,n-1] + gb[0,n-2])*df)*(n-1)
-let dn = 1000*sqrt(va + vb)/2
-let s1 = 1e9*onoise_spectrum[40]
-echo "x_w_density_1mhz_nv = $&s1"
-echo "x_decision_noise_mv = $&dn"
-setplot const
-* y trim's state
-alter vxd dc = 0.4
-alter vyd dc = 0
-noise v(wp,wn) vnz dec 20 10k 2g
-setplot noise3
-let f = frequency
-let s2 = onoise_spectrum*onoise_spectrum
-let n = length(f)
-let ga = s2/(1 + (f/const.fh)^2)
-let gb = s2/(1 + (f/const.fcm)^2)
-let df = f[1,n-1] - f[0,n-2]
-let va = mean(0.5*(ga[1,n-1] + ga[0,n-2])*df)*(n-1)
-let vb = mean(0.5*(gb[1,n-1] + gb[0,n-2])*df)*(n-1)
-let dn = 1000*sqrt(va + vb)/2
-let s1 = 1e9*onoise_spectrum[40]
-echo "y_w_density_1mhz_nv = $&s1"
-echo "y_decision_noise_mv = $&dn"
-setplot const
-* w trim's state
-alter vxd dc = 0
-alter vyd dc = 0
-noise v(wp,wn) vnz dec 20 10k 2g
-setplot noise5
-let f = frequency
-let s2 = onoise_spectrum*onoise_spectrum
-let n = length(f)
-let ga = s2/(1 + (f/const.fh)^2)
-let gb = s2/(1 + (f/const.fcm)^2)
-let df = f[1,n-1] - f[0,n-2]
-let va = mean(0.5*(ga[1,n-1] + ga[0,n-2])*df)*(n-1)
-let vb = mean(0.5*(gb[1,n-1] + gb[0,n-2])*df)*(n-1)
-let dn = 1000*sqrt(va + vb)/2
-let s1 = 1e9*onoise_spectrum[40]
-echo "w_w_density_1mhz_nv = $&s1"
-echo "w_decision_noise_mv = $&dn"
-setplot const
+* comparator bandwidths
+* fh and fc bound the comp bench's hold_bw_mhz and bw_mhz, the -3 dB points of
+* the held sample and of the latch input, at every corner and mismatch sample
+* (rows comp_hold_bw and comp_bw hold them there). A single pole at a cascade's
+* -3 dB point overstates its noise bandwidth, so the estimate errs high.
+let fh = 20e6
+let fc = 5.5e6
+echo "hold_pole_mhz = 20"
+echo "compare_pole_mhz = 5.5"
+
+* trim states 1 x (X = 0, Y = +0.4 V), 2 y (X = +0.4 V, Y = 0), 3 w (X = Y = 0)
+foreach state 1 2 3
+  let st = $state
+  if st = 1
+    alter vxd dc = 0
+    alter vyd dc = 0.4
+  end
+  if st = 2
+    alter vxd dc = 0.4
+    alter vyd dc = 0
+  end
+  if st = 3
+    alter vxd dc = 0
+    alter vyd dc = 0
+  end
+  noise v(wp,wn) vnz dec 20 10k 2g
+  setplot noise1
+  let f = frequency
+  let s2 = onoise_spectrum*onoise_spectrum
+  let n = length(f)
+  let ga = s2/(1 + (f/const.fh)^2)
+  let gb = s2/(1 + (f/const.fc)^2)
+  let df = f[1,n-1] - f[0,n-2]
+  let va = mean(0.5*(ga[1,n-1] + ga[0,n-2])*df)*(n-1)
+  let vb = mean(0.5*(gb[1,n-1] + gb[0,n-2])*df)*(n-1)
+  let dn = 1000*sqrt(va + vb)/2
+  let s1 = 1e9*onoise_spectrum[40]
+  if const.st = 1
+    echo "x_w_density_1mhz_nv = $&s1"
+    echo "x_decision_noise_mv = $&dn"
+  end
+  if const.st = 2
+    echo "y_w_density_1mhz_nv = $&s1"
+    echo "y_decision_noise_mv = $&dn"
+  end
+  if const.st = 3
+    echo "w_w_density_1mhz_nv = $&s1"
+    echo "w_decision_noise_mv = $&dn"
+  end
+  destroy all
+  setplot const
+end
 .endc
 .end

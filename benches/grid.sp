@@ -1,15 +1,4 @@
 rank_product grid: calibration, idle current, 9 by 9 DC product grid
-* The whole circuit with its search logic (d_cosim). The supply ramps from 0 to vdd
-* in 10 us, reset is released at its end and calibration runs (the clock starts
-* 1 us before); from 30 to 31 us (past the 200-cycle limit) the inputs sit at zero
-* with the clock running and the search done: the supply current's mean there is
-* the idle current. From 31 us the 9 by 9 staircase
-* (benches/grid_stim.spice) steps X (outer) and Y (inner) through -0.4..0.4 V;
-* the post script takes W's mean over the last 100 ns of each plateau and prints
-* the largest error against X*Y/Vref (Rf = Rd), the largest deviation from the
-* best-fit k*X*Y, and whether W has the product's sign at (+,+) and (+,-).
-* Inputs, references, clock and reset enter through 1 kOhm (clock 50 Ohm) with
-* 1 ns edges; the outputs carry the macro's 0.5 pF load a side.
 .include $ROOT/cells/rank_product.spice
 .model sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar.vvp"]
 .include $ROOT/rtl/sar_harness.spice
@@ -25,7 +14,7 @@ vrn0 refn0 0 {0.7 + 0}
 rcm vcm0 vcm 1k
 rrp refp0 refp 1k
 rrn refn0 refn 1k
-* X and Y: the 9 by 9 staircase (generated, 1 ns edges)
+* X and Y: the 9 by 9 staircase from 31 us (generated)
 .include $ROOT/benches/grid_stim.spice
 e_xp xp0 vcm0 vol='v(xs)/2'
 e_xn xn0 vcm0 vol='-v(xs)/2'
@@ -54,8 +43,11 @@ xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latc
 
 .control
 save v(wp) v(wn) v(xp) v(xn) v(yp) v(yn) v(done) i(vsup)
-tran 10n 59.9u
+* a 50 ns step ceiling, as in the cal bench, where the grid's figures agree with
+* a 10 ns one to 0.001 %FS at tt in 58 % of the CPU time
+tran 10n 45.9u 0 50n
 meas tran done_at_30 find v(done) at=30u
+* idle current: search done, inputs at zero, clock running
 meas tran isup avg i(vsup) from=30u to=31u
 if done_at_30 > 0.9
   let supply = -1e6*isup

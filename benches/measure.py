@@ -218,7 +218,7 @@ def _emit(name, value, fmt="%.6g"):
 
 
 def post_cal(d):
-    """cal: cycles to done, and the feedthrough's 1 MHz and 2 MHz components."""
+    """cal: cycles to done, the feedthrough's 1 MHz and 2 MHz components, the calibrated grid."""
     t, (clk, rst, done) = read_wrdata(os.path.join(d, "cal_logic.txt"), 3)
     tf, (w,) = read_wrdata(os.path.join(d, "cal_ft.txt"), 1)
     ft_t0, ft_periods = read_marks(os.path.join(d, "cal_marks.txt"), 2)
@@ -231,21 +231,25 @@ def post_cal(d):
     a2 = fourier_amplitude(tf, w, 2e6, ft_t0, span)
     _emit("feedthrough_db", db(a1 / FULL_SCALE_V), "%.3f")
     _emit("feedthrough_2f_db", db(a2 / FULL_SCALE_V), "%.3f")
+    pts = grid_points(os.path.join(d, "cal_grid_xyw.txt"), gen_grid_stim.STAIRS["cal"])
+    err, nl, k = grid_errors(pts)
+    _emit("grid_product_error_pct", err, "%.4f")
+    _emit("grid_nonlinearity_pct", nl, "%.4f")
+    _emit("grid_gain", k * VREF_V, "%.5f")
+
+
+def grid_points(path, stair):
+    """The 81 (x, y, w) plateau means of a staircase's record."""
+    t, (x, y, w) = read_wrdata(path, 3)
+    pts = []
+    for _, _, a, b in gen_grid_stim.windows(stair):
+        pts.append((window_mean(t, x, a, b), window_mean(t, y, a, b), window_mean(t, w, a, b)))
+    return pts
 
 
 def post_grid(d):
     """grid: product error and nonlinearity from the staircase's plateaus."""
-    t, (x, y, w) = read_wrdata(os.path.join(d, "grid_xyw.txt"), 3)
-    t0, settle_first, step, n, avg = (gen_grid_stim.T0, gen_grid_stim.SETTLE_FIRST,
-                                      gen_grid_stim.STEP, gen_grid_stim.N, gen_grid_stim.AVG)
-    pts = []
-    for i in range(n):
-        for j in range(n):
-            # plateau (i, j) starts at t0 + i*(settle_first + (n-1)*step) + ...
-            start = t0 + i * (settle_first + (n - 1) * step) + (0 if j == 0 else settle_first + (j - 1) * step)
-            end = start + (settle_first if j == 0 else step)
-            a, b = end - avg, end
-            pts.append((window_mean(t, x, a, b), window_mean(t, y, a, b), window_mean(t, w, a, b)))
+    pts = grid_points(os.path.join(d, "grid_xyw.txt"), gen_grid_stim.STAIRS["grid"])
     err, nl, k = grid_errors(pts)
     _emit("product_error_pct", err, "%.4f")
     _emit("nonlinearity_pct", nl, "%.4f")

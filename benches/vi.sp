@@ -1,12 +1,10 @@
 rank_product vi: the V-to-I converters' linearity and headroom, with the bias loop
-* Core and bias as in the analog top, the amplifier inputs held at their working
-* level by the bench (1.11 V, where the amplifier puts them) . Inputs ride on vcm = 0.9 V:
-* - X converter: X swept over -0.4..0.4 V at Y = 0; its fold outputs' difference
-*   against the best-fit line (x_lin_pct, % of the full-scale difference);
-* - Y converter: likewise its drain currents at X = 0 (y_lin_pct);
-* - saturation margin (design review R5): min of |Vds| - |Vdsat| over the X
-*   sense followers and fold outputs, the Y pair, the quad and the replica, at
-*   the four full-scale corners of X and Y (sat_margin_mv).
+* The core's converters as drawn in its schematic (its devices are probed, which
+* the extracted core's renumbered devices would not allow), with the bias block;
+* the amplifier inputs are held at their working level, 1.11 V.
+.include $ROOT/cells/vi.spice
+.include $ROOT/cells/logpair.spice
+.include $ROOT/cells/quad.spice
 .param vx=0 vy=0
 vsup vdd 0 {vdd}
 vcm vcm 0 {0.9 + 0}
@@ -20,7 +18,11 @@ vtp tip 0 {1.11 + 0}
 vtn tin 0 {1.11 + 0}
 vit itia 0 {0.6 + 0}
 vic icomp 0 {0.6 + 0}
-xcore xp xn yp yn refp refn tin tip rp rn xtp xtn xbp xbn ytp ytn rtp rtn gp gn sa sb vs vdd 0 core
+xvx xp xn gp gn xtp xtn xbp xbn vdd 0 vi_x
+xvy yp yn sa sb ytp ytn vdd 0 vi
+xvr refp refn rp rn rtp rtn vdd 0 vi
+xlp gp gn vs logpair
+xq gp gn sa sb tin tip vs quad
 xbias rp rn xtp xtn xbp xbn ytp ytn rtp rtn vs vcm tip tin gp gn itia icomp bias_ok vdd 0 bias
 .control
 set wr_singlescale
@@ -35,13 +37,13 @@ dowhile k < 17
   alterparam vy = 0
   reset
   op
-  let d = @m.xcore.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xcore.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[id]
+  let d = @m.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[id] - @m.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[id]
   set dv = "$&d"
   alterparam vx = 0
   alterparam vy = $&v
   reset
   op
-  let d = @m.xcore.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xcore.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
+  let d = @m.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[id]
   set ev = "$&d"
   setplot const
   let xv[k] = v
@@ -71,84 +73,84 @@ foreach cx -0.4 0.4
     alterparam vy = $cy
     reset
     op
-    let mm = abs(@m.xcore.xvx.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvx.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvx.xm1p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvx.xm1p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvx.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvx.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvx.xm1n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvx.xm1n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvx.xm3p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvx.xm3n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvy.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvy.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvr.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvr.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvr.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvr.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xvr.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xvr.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xvr.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xvr.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xq.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xq.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xq.xa1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xq.xa1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xq.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xq.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xq.xa2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xq.xa2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xq.xb1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xq.xb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xq.xb1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xq.xb1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin
       let margin = $mv
     end
     setplot previous
-    let mm = abs(@m.xcore.xq.xb2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xcore.xq.xb2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    let mm = abs(@m.xq.xb2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xq.xb2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     set mv = "$&mm"
     setplot const
     if $mv < margin

@@ -26,6 +26,28 @@ def write_wrdata(path, t, *cols):
             fh.write(" ".join(f"{v:.12e}" for v in [x] + [c[k] for c in cols]) + "\n")
 
 
+def staircase_record(stair, w_of):
+    """A record of the staircase's plateaus with W = w_of(x, y)."""
+    import gen_grid_stim as g
+    lv = g.levels()
+    t, xs, ys, ws = [0.0], [0.0], [0.0], [0.0]
+    tt = stair.t0
+    for x in lv:
+        for j, y in enumerate(lv):
+            dur = stair.first if j == 0 else stair.step
+            for at in (tt + 1e-9, tt + dur / 2, tt + dur):
+                t.append(at)
+                xs.append(x)
+                ys.append(y)
+                ws.append(w_of(x, y))
+            tt += dur
+    t.append(tt + 1e-7)
+    xs.append(xs[-1])
+    ys.append(ys[-1])
+    ws.append(ws[-1])
+    return t, xs, ys, ws
+
+
 # ------------------------------------------------------------------ files
 
 def test_read_wrdata_known(tmp_path):
@@ -235,34 +257,35 @@ def test_post_cal_known(tmp_path):
                     + 1e-3 * math.sin(2 * math.pi * 2e6 * (x - 26.5e-6)), 26e-6, 31e-6, 5001)
     write_wrdata(tmp_path / "cal_ft.txt", ft, w)
     (tmp_path / "cal_marks.txt").write_text("2.75e-05 3\n")
+    import gen_grid_stim as g
+    k = 2.5 * 1.04          # 4 % high gain, and an x^2 term at y = 0
+    write_wrdata(tmp_path / "cal_grid_xyw.txt",
+                 *staircase_record(g.STAIRS["cal"], lambda x, y: k * x * y - 0.01 * x * x))
     r = run_post("cal", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
     assert int(vals["cal_cycles"]) == 117
     assert float(vals["feedthrough_db"]) == pytest.approx(20 * math.log10(4e-3 / 0.4), abs=0.02)
     assert float(vals["feedthrough_2f_db"]) == pytest.approx(20 * math.log10(1e-3 / 0.4), abs=0.05)
+    assert float(vals["grid_gain"]) == pytest.approx(1.04, rel=1e-3)
+    # the x^2 term is 1.6 mV at x = 0.4, 0.4 % FS; the gain error adds 4 % FS at the corners
+    assert float(vals["grid_nonlinearity_pct"]) == pytest.approx(0.4, rel=0.02)
+    assert float(vals["grid_product_error_pct"]) == pytest.approx(4.0 + 0.4, rel=0.02)
+
+
+def test_post_cal_without_grid_record_fails(tmp_path):
+    test_post_cal_known(tmp_path)
+    os.remove(tmp_path / "cal_grid_xyw.txt")
+    r = run_post("cal", tmp_path)
+    assert r.returncode != 0
+    assert "grid" not in r.stdout
 
 
 def test_post_grid_known(tmp_path):
     import gen_grid_stim as g
-    lv = g.levels()
-    t, xs, ys, ws = [0.0], [0.0], [0.0], [0.0]
-    tt = g.T0
     k = 2.5 * 0.97          # 3 % low gain
-    for i, x in enumerate(lv):
-        for j, y in enumerate(lv):
-            dur = g.SETTLE_FIRST if j == 0 else g.STEP
-            w = k * x * y + 2e-3 * x * y * y   # an even-in-y term: not a product
-            for at in (tt + 1e-9, tt + dur / 2, tt + dur):
-                t.append(at)
-                xs.append(x)
-                ys.append(y)
-                ws.append(w)
-            tt += dur
-    t.append(tt + 1e-7)
-    xs.append(xs[-1])
-    ys.append(ys[-1])
-    ws.append(ws[-1])
+    # an even-in-y term: not a product
+    t, xs, ys, ws = staircase_record(g.STAIRS["grid"], lambda x, y: k * x * y + 2e-3 * x * y * y)
     write_wrdata(tmp_path / "grid_xyw.txt", t, xs, ys, ws)
     r = run_post("grid", tmp_path)
     assert r.returncode == 0, r.stderr
@@ -286,8 +309,16 @@ def test_post_startup_known(tmp_path):
     assert float(vals["bias_ua"]) == pytest.approx(15.0, rel=1e-3)
 
 
-def test_grid_stim_is_generated():
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_grid_stim.py")],
+@pytest.mark.parametrize("name,path", [("grid", "grid_stim.spice"), ("cal", "cal_grid_stim.spice")])
+def test_grid_stim_is_generated(name, path):
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_grid_stim.py"), name],
                          capture_output=True, text=True, check=True).stdout
-    with open(os.path.join(ROOT, "benches", "grid_stim.spice")) as fh:
+    with open(os.path.join(ROOT, "benches", path)) as fh:
         assert fh.read() == out
+
+
+def test_grid_stim_unknown_name_fails():
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "gen_grid_stim.py"), "nokit"],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert r.stdout == ""

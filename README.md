@@ -87,26 +87,41 @@ signoff/pending.
 
 ## Commands
 
-    make sim     the main job: the grid bench at the typical corner (calibration,
-                 idle current, the 9 x 9 product grid), printing its figures
-    make test    pytest (measurement code, search logic), then `signoff run` on
-                 every configuration in signoff/
-    .ci/run      what CI runs: installs what the tests use, then `make test`
+    make sim        the main job: the grid bench at the typical corner (calibration,
+                    idle current, the 9 x 9 product grid), printing its figures
+    make layout     the drawn core from layout/core.tcl into build/layout/ (Magic)
+    make extract    the core's C-only extraction, fingers merged, for the benches
+    make layout-png doc/core_layout.png from the built layout
+    make test       pytest (measurement code, search logic, extraction merge),
+                    then `signoff run` on every configuration in signoff/
+    make crossings  each block's shortest bench at the five crossings (outside
+                    CI; results in doc/crossings.md)
+    make comp-sweep the comparator's full residual sweep (outside CI; results in
+                    doc/comp_sweep.md)
+    .ci/run         what CI runs: installs what the tests use, then `make test`
 
 The project needs the `signoff` tool (the project's sign-off command; `signoff
-help` describes it), ngspice 45 with XSPICE, Icarus Verilog and the sky130A kit
-under $PDK_ROOT. The last line `signoff run` prints is its verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list, signoff/pending, which CI prints; every row, cell and fault of
-the specification not met or not built yet stands there with its reason.
+help` describes it), ngspice 45 with XSPICE, Icarus Verilog, Magic, Netgen,
+KLayout and the sky130A kit under $PDK_ROOT. The last line `signoff run` prints
+is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which CI prints;
+every row, cell and fault of the specification not met or not built yet stands
+there with its reason.
 
 ## Files
 
-- cells/ the circuits; rtl/ the search logic and its ngspice harness; tb/ its
-  Icarus bench; benches/ the ngspice decks, benches/measure.py (the post script
-  for figures that need more than a meas) and the generated grid stimulus.
-- signoff/rank_product.toml the sign-off configuration (it includes the locked
-  limits, signoff/rank_product.limits.toml); signoff/pending the open items.
-- docs/failures.md the design failures met and their fixes; docs/review.md the
-  design review's findings with their tests; doc/design_review.rst the cases of
-  the second review that held.
+- cells/ the circuits; layout/core.tcl the drawn core (Magic, the kit's device
+  generators), layout/merge_extracted.py the finger merge of its extraction,
+  layout/core_png.py its picture; rtl/ the search logic and its ngspice harness;
+  tb/ its Icarus bench; benches/ the ngspice decks, benches/measure.py (the post
+  script for figures that need more than a meas) and the generated grid stimuli.
+- signoff/rank_product.toml the whole macro's configuration (it includes the
+  locked limits, signoff/rank_product.limits.toml); signoff/core.toml the drawn
+  core's (DRC, LVS, extraction and the row core_nonlinearity; it includes
+  signoff/core.limits.toml); signoff/pending the open items;
+  signoff/crossings/crossings.toml the crossing corners, run outside CI.
+- tests/ pytest tests, tests/cases/ inputs written here, tests/faults/ the
+  planted faults (patches applied to a copy by signoff).
+- doc/design_review.rst the review record (cases, fixes, tests);
+  doc/failures.md the design failures met and their fixes; doc/crossings.md and
+  doc/comp_sweep.md the recorded long runs; doc/core_layout.png the drawn core.

@@ -127,3 +127,51 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   2.84 % at tt / ss / ff. The longer tails put 40 pF on the reference node, which
   slowed start-up to 15 us at ss with the 2 uA start-up injector; the injector
   went to about 12 uA (settle 4.9 / 6.7 / 4.9 us).
+
+## Core layout (layout/core.tcl)
+- Failed: LVS reported the log-pair and quad devices at 288 and 144 um wide
+  against 300 and 150. Cause: Tcl's integer division cut the finger width from
+  9.375 to 9 um. Fix: the script divides in floating point (double()).
+- Failed: Magic's latch-up rules LU.2 and LU.2.1 in the middle rows of the larger
+  arrays, more than 15 um from a tap. Fix: a tap bar between rows.
+- Failed: the p-tap ring around the deep n-well came out as an n-tap when the
+  n-well ring was painted as one block and its centre erased (Magic's paint
+  rules). Fix: the ring is painted as four rectangles before the taps.
+- Failed: with each Rd drawn as four series segments, the extracted Rd was 1.9 %
+  high and the scale factor 2 % low: the kit's model adds an end resistance to
+  each segment. Fix: two segments a resistor (0.64 % high, still common-centroid).
+  Rf in the amplifier is schematic, so the extracted Rd/Rf ratio carries this.
+- Failed: the X followers' wells (P | N N | P) gave xtp and xtn 170 and 105 fF of
+  well capacitance. Fix: four equal wells in a 2 x 2 square: 317 and 322 fF.
+
+## X trim acting on the log pair's ratio
+- Tried: dac_x as a ratio trim (cell dac_ratio): units of pfet_01v8_lvt 0.42/17.6
+  mirrored from the X fold's own gates xbp and xbn, steered into gp (gn) or
+  dumped into vs, so that a code scaled each side's current, as a threshold
+  offset of the log pair or the quad does. The plan was reviewed first
+  (doc/design_review.rst, T1 to T4).
+- Failed: with the extracted core at ss_1v62_0c, 8 samples (cal bench), the X
+  trim nulled well (X offset after calibration -0.68 to +0.17 mV) but the Y
+  offset after calibration reached 1.67 mV (0.84 mV before the change), the
+  calibrated grid's nonlinearity was 0.68 to 2.04 %FS and its gain 1.047 to
+  1.117. Cause: the 127 units a side put about 4 pF more on xbp and xbn, the
+  flipped-voltage-follower's high-impedance nodes, which slew on I_B = 5 uA: the
+  X path no longer settles within the three cycles of a Y-trim state (X steps
+  between +Vref and -Vref there) nor within a grid plateau.
+- Undone: dac_x is again the steering cell at gp/gn. A ratio trim needs its units
+  driven from a low-impedance copy of each side's current, or a larger I_B.
+
+## Comparator bench and decision noise
+- Failed: the first secant search for the residual offset reported the preamp's
+  zero, which misses the latch's own offset: it read up to 8 uV low and could not
+  close a 10 uV bracket in 5 of 24 mismatch runs. Fix: the search brackets on the
+  latch's decisions, learns the latch's shift from one case to the next, then
+  bisects (12 to 19 trials a run instead of 72).
+- Failed: every trial was voided when a comparison sat inside a `let`: the
+  control language takes `>` there as output redirection. Fix: `if`.
+- Failed: calnoise's stated comparator bandwidths (10 and 4 MHz) were below what
+  the comparator measures (hold 11 to 18 MHz, compare 3.2 to 5.3 MHz), so the
+  decision-noise estimate read low. Fix: bounds of 20 and 5.5 MHz, held by the
+  rows comp_hold_bw and comp_bw.
+- Failed: a 0.8 pF stage-3 load, to narrow the compare bandwidth, slowed the latch
+  to 49 ns near the trip (limit 30 ns). Not landed; the load stays 0.2 pF.
