@@ -1,10 +1,6 @@
 rank_product core: DC product nonlinearity over a 5 by 5 grid of X and Y
-* The core with the bias block that feeds its tails. op and on are held at the
-* amplifier's input common mode (1.05 V), and their currents are read through
-* those sources. Bias outputs that serve other blocks in the macro end on sources
-* of their own. The fit takes offset, X, Y and X*Y terms, which are orthogonal on
-* a symmetric grid, so the offsets that calibration removes do not count.
-* nonlinearity_pct is the largest residual in % of the product at full scale.
+* the fit takes offset, X, Y and X*Y terms, orthogonal on a symmetric grid, so the
+* offsets that calibration removes do not count
 .include $ROOT/cells/bias.spice
 
 vsup vdd 0 {vdd}

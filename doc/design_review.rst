@@ -131,12 +131,162 @@ Second review of the plan (cases that held)
 Review of the first cut by simulation (R11 to R15, crossings)
 -------------------------------------------------------------
 
-RESULTS_FIRST_CUT
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run, result
+   * - R11
+     - Offsets in the log domain leave nonlinearity that no offset trim
+       removes: an x^2 term at Y = 0 from the quad pairs' threshold offset and
+       an x^2*y term from correcting a ratio error with an added current;
+       another draw at ss gave 0.82 to 2.50 %FS and a product error up to
+       14.2 %.
+     - A
+     - Open after three recorded attempts (signoff/pending): additive dac_x
+       (first cut), a ratio-acting dac_x (undone, doc/failures.md) and log
+       pair and quad at 300/2. Next: the output trim in a state that centres
+       x^2 (reviewed below, not built), a smaller X modulation, a ratio trim
+       driven from a low-impedance copy.
+     - cal bench, 8 samples at each corner, project rows
+       cal_grid_nonlinearity (1 %FS) and cal_grid_product_error (10 %FS).
+       ss, 8 samples: first cut (schematic core) 0.78 to 1.83 %FS and 5.2 to
+       10.7 %; ratio trim (extracted) 0.68 to 2.04 %FS; 300/2 (extracted)
+       0.86 to 2.12 %FS and 1.5 to 11.1 %. The fitted terms reach 0.9 %FS
+       each (x^2, x^2*y) over a systematic x^3*y of about 1.5 %FS at ss.
+       The CI figures are in README.md.
+   * - R12
+     - The output amplifier had a second DC solution: at ss, 1.62 V, 0 C with
+       low resistors and capacitors the ac bench's .op stuck low (wp = wn =
+       41 mV).
+     - A
+     - The anti-latch devices ms1/ms2 in tia_amp carry up to half the tail
+       each, so the stuck-low state is no DC solution.
+     - op bench (.op from a working and a stuck-low .nodeset), project row
+       op_unique (at most 1 mV) at tt, ss, ff and the crossing
+       ss_1v62_0c_rclow, a corner of signoff/rank_product.toml; at the five
+       crossings the two solutions differ by 0.008 mV or less
+       (doc/crossings.md).
+   * - R13
+     - Calibration decisions carry 0.36 to 0.45 mV rms against 0.25 mV (an
+       estimate from .noise); with the comparator's measured bandwidths the
+       estimate is 0.43 to 0.55 mV.
+     - B
+     - Open after three recorded attempts (doc/comp_sweep.md): a slower
+       compare phase broke the resolve-time row, a majority of three on bit 0
+       took 203 cycles, narrower bandwidths reached 0.34 to 0.41 mV. The held
+       sample's bandwidth, which stages 2 and 3 need to store it in about
+       50 ns, dominates.
+     - calnoise bench, project rows cal_noise_x/y/w; comp bench rows comp_bw
+       and comp_hold_bw bound the bandwidths the estimate uses.
+   * - R14
+     - CI's CPU time left no room for the extracted core (about 240
+       CPU-minutes on another machine; 24 comparator bisections took 6,100
+       CPU-s).
+     - B
+     - Comparator residual by a bracketing search in CI (12 to 19 trials a
+       run instead of 72), the bisection kept as make comp-sweep; a 50 ns
+       step ceiling in the cal and grid benches; a faster grid staircase;
+       the extracted core's fingers merged (328 devices to 16).
+     - .ci/run on a clean clone, CPU time before and after on this machine:
+       the previous version (9601b9c) 14,862 CPU-s (248 CPU-min), 31 min 30 s
+       wall; this version 11,217 CPU-s (187 CPU-min), 24 min 13 s wall: 0.75
+       times the CPU time, both alone on one 8-core machine in one sitting.
+   * - R15
+     - The scale factor follows the bias loop's mismatch: 1.009 to 1.122 at
+       ss (sigma 3.8 %), since the 2/3 loop enters I_T three times.
+     - A
+     - Open, listed with cal_grid_product_error: the gain spreads from 0.99
+       to 1.12 over the ss samples of the three attempts. Next: I_T from a
+       direct V-to-I of Vref, so mirror errors enter once.
+     - cal bench's grid_gain and cal_grid_product_error over 8 samples at
+       every corner.
+   * - X1
+     - Crossings not run: slow and cold, fast and hot at low supply, passives
+       against transistors, ss hot at 1.98 V.
+     - B
+     - Run (make crossings): every figure meets its row except
+       vi_x_linearity, 0.101 %FS at ff_1v62_85c (limit 0.1), which is listed,
+       and the rows already listed (vi_y_linearity, cal_noise_*).
+     - doc/crossings.md, 50 runs, schematic core.
 
 Reviews of the changed plans of this round
 ------------------------------------------
 
 Two changes to the trim architecture were reviewed before they were built,
-each by a reader who got only the specification and the change.
+each by a reader who got only the specification and the change: dac_x acting
+on the log pair's current ratio (T1 to T4; built and undone) and the output
+trim with its state A at X = +Vref (O1 to O4; not built).
 
-RESULTS_PLANS
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run, result
+   * - T1
+     - Ratio-acting dac_x: the quad's x^2 term at Y = 0 is untouched; with
+       150/4 devices a quad offset of -0.8 mV (about 1.8 sigma) already gives
+       1.01 %FS.
+     - A
+     - Accepted: a fourth search step, larger quad devices or a centred
+       output trim are needed for that term.
+     - The ratio-trim run at ss (R11) showed x^2 terms up to 1.0 %FS.
+   * - T2
+     - The X modulation at full scale is 0.63 at tt and 0.74 at ss, not 0.5
+       (Rd*I_T = 0.63 V at tt), so dac_x spans +/-17 mV at ss and the
+       nonlinearity with no mismatch rises.
+     - B
+     - Not changed in this round: a smaller X modulation needs a larger X
+       Rd and Rf together.
+     - vi bench prints x_reff_kohm and y_reff_kohm.
+   * - T3
+     - The units and m2 sit in different model bins: u runs from 1/987 (ss)
+       to 1/650 (ff), so the common-mode sinks do not track it (scale factor
+       -1.1 % at ff).
+     - B
+     - Moot: the ratio trim was undone.
+     - None.
+   * - T4
+     - The plan's text counted the returned common mode twice.
+     - C
+     - The sizing (I_T/26.4 a sink) was right; nothing built used the text.
+     - None.
+   * - --
+     - Held: the ratio trim's residual per mV of log-pair offset is 0.011
+       %FS against 0.555 for the added current; its range is 3.4 sigma of the
+       X offset at ss; polarity, headroom and monotonicity held.
+     - --
+     - Built, then undone: the added gate capacitance slowed the X path
+       (doc/failures.md).
+     - cal bench at ss, 8 samples (R11).
+   * - O1
+     - Output trim with state A at X = +Vref: the residual Y offset is odd in
+       X, so W(-ref, 0) sees (e - 3u)/2: the Y = 0 row peaks at 0.75 %FS with
+       e = 3.5 mV and u = -0.5 mV.
+     - B
+     - Budget the row as e/2 + 1.5u + q; a seventh bit on dac_y halves u.
+     - Not built in this round.
+   * - O2
+     - The even term grows with the X modulation (0.74 at ss): c' up to
+       7.7 mV would put the output offset at 1.15 %FS.
+     - A
+     - Measure W(+ref, 0) - W(0, 0) at every corner before adopting it.
+     - Not built in this round.
+   * - O3
+     - The output offset reported before calibration becomes W_os + c'/2.
+     - C
+     - Say so in the datasheet.
+     - Not built in this round.
+   * - O4
+     - The usable output range shrinks by c'/2 (to +/-29.75 mV).
+     - B
+     - Check against the raw W_os spread.
+     - Not built in this round.

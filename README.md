@@ -34,56 +34,79 @@ an analog gate only through kit standard cells (sky130_fd_sc_hd).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) with estimated
-wire loads, from one whole `signoff run signoff/rank_product.toml` of this
-version (corners tt_1v80_27c, ss_1v62_0c, ff_1v98_85c; 8 fixed-seed mismatch
-samples where the row asks for them), transcribed from its spec/table.md. The
-verdict of that run is SIGNOFF OPEN: what is missed or not built stands in
+The figures below come from the CI run of this version on a clean clone
+(`.ci/run`, `signoff run` on each configuration; corners tt_1v80_27c,
+ss_1v62_0c, ff_1v98_85c and the crossing ss_1v62_0c_rclow; 8 fixed-seed
+mismatch samples where a row asks for them), transcribed from its
+spec/table.md. Its verdicts are SIGNOFF PASS for signoff/core.toml and SIGNOFF
+OPEN for signoff/rank_product.toml: what is missed or not built stands in
 signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Range | Status |
-|---|---|---|---|---|---|---|
-| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, typical corner | at most 10 | 3.7677 | %FS | tt_1v80_27c | 3.7677 .. 3.7677 | met on the schematic |
-| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, every corner | at most 10 | 6.5045 | %FS | ss_1v62_0c | 0.8038 .. 6.5045 | met on the schematic |
-| X-to-output feedthrough, Y = 0, X full scale at 1 MHz, codes from the search; dB of full-scale output | at most -40 | -50.626 | dB | ss_1v62_0c sample 2 | -99.016 .. -50.626 | met on the schematic |
-| Output offset at X = Y = 0 after calibration, magnitude | at most 1 | 0.14404 | %FS | ff_1v98_85c sample 1 | 0.011684 .. 0.14404 | met on the schematic |
-| Calibration, reset release to done, in cycles of the 10 MHz clock | at most 200 | 152 | cycles | ss_1v62_0c sample 2 | 124 .. 152 | met on the schematic |
-| Largest deviation from the best-fit product k*X*Y over the 9 by 9 grid, after calibration | at most 1 | 0.6186 | %FS | ss_1v62_0c | 0.3806 .. 0.6186 | met on the schematic |
-| Product -3 dB bandwidth on Y, X at full scale | at least 10 | 15.74 | MHz | ss_1v62_0c | 15.74 .. 24.055 | met on the schematic |
-| Largest scale-factor change from its 27 C value over 0 to 85 C, no mismatch, magnitude | at most 3 | 2.8435 | % | ff_1v98_85c | 2.5173 .. 2.8435 | met on the schematic |
-| Supply current, calibrated and idle at X = Y = 0, clock running | at most 500 | 353.13 | uA | tt_1v80_27c | 353.13 .. 353.13 | met on the schematic |
-| Phase margin of the output amplifier's differential feedback loop, loaded by its next stage | at least 60 | 78.344 | deg | ff_1v98_85c | 78.344 .. 95.985 | met on the schematic |
-| Phase margin of the output amplifier's common-mode feedback loop | at least 45 | 76.848 | deg | ff_1v98_85c | 76.848 .. 85.156 | met on the schematic |
-| Self-biased core bias: end of a 10 us supply ramp to within 1% of its final value | at most 10 | 6.6575 | us | ss_1v62_0c | 4.8675 .. 6.6575 | met on the schematic |
-| Self-biased core bias current after the supply ramp (nA where it stays off) | at least 1 | 13.463 | uA | ss_1v62_0c | 13.463 .. 17.203 | met on the schematic |
-| Model against transistors on the 9 by 9 DC product grid, largest difference; parameters from this corner's block runs | at most 1 |  | %FS |  |  | not measured |
-| Third harmonic on Y, X at full scale, from the model | at most -46 |  | dBc |  |  | not measured (stretch) |
-| Self-checking bench of the search logic around the model | at most 0 |  | failures |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  | not measured |
-| Detailed-route violations of the search logic in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  | not measured |
-| Worst setup slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
-| Worst hold slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  | not measured |
-| X offset before calibration, referred to X | no limit | -4.5644 | mV | tt_1v80_27c sample 1 | -8.8829 .. 11.561 | measured on the schematic (stretch) |
-| Y offset before calibration, referred to Y | no limit | 0.32697 | mV | tt_1v80_27c sample 1 | -0.71053 .. 2.1421 | measured on the schematic (stretch) |
-| Output offset before calibration | no limit | -2.0613 | mV | tt_1v80_27c sample 1 | -4.1944 .. 11.784 | measured on the schematic (stretch) |
-| X offset after calibration, referred to X | no limit | 0.41613 | mV | tt_1v80_27c sample 1 | -0.63998 .. 0.72376 | measured on the schematic (stretch) |
-| Y offset after calibration, referred to Y | no limit | -0.49207 | mV | tt_1v80_27c sample 1 | -1.1929 .. 0.64059 | measured on the schematic (stretch) |
-| R1: comparator residual input offset after offset storage, worst of swap 0/1 and Vd_A 0, +/-30 mV | at most 0.25 | 0.058594 | mV | ff_1v98_85c sample 1 | 0.0039062 .. 0.058594 | met on the schematic |
-| Comparator: latch rise to out valid at the smallest overdrive tried | at most 30 | 1.6746 | ns | ss_1v62_0c sample 4 | 0.59551 .. 1.6746 | met on the schematic |
-| Comparator supply current with en = 0 (it is off after calibration) | at most 100 | 1.2334 | nA | ff_1v98_85c sample 3 | 0.084341 .. 1.2334 | met on the schematic |
-| Comparator input load while sampling (the amplifier's phase margin assumes 100 fF) | at most 100 | 94.057 | fF | ss_1v62_0c sample 4 | 73.03 .. 94.057 | met on the schematic |
-| Comparator's own input-referred rms noise at a decision, an estimate from .noise | no limit | 134.3 | uV | tt_1v80_27c sample 1 | 133.11 .. 173.63 | measured on the schematic (stretch) |
-| R6: input mux on-resistance, worst path over 0.7-1.1 V | at most 5 | 1.8675 | kOhm | ss_1v62_0c | 0.38028 .. 1.8675 | met on the schematic |
-| R2: smallest step of the trim DAC between adjacent codes (monotonic with margin) | at least 0.5 | 0.69546 | LSB | ff_1v98_85c sample 2 | 0.69546 .. 0.96897 | met on the schematic |
-| The half-size unit's shift, which centres the search's residual on zero | at least 0.4, at most 0.6 | 0.47476 | LSB | ss_1v62_0c | 0.47476 .. 0.50418 | met on the schematic |
-| R5: least \|Vds\| - \|Vdsat\| over the converters, fold, quad, tails and DC cancel at full-scale inputs | at least 50 | 119.01 | mV | ff_1v98_85c | 119.01 .. 145.78 | met on the schematic |
-| X converter's largest deviation from a straight line over +/-0.4 V | at most 0.1 | 0.065094 | %FS | ff_1v98_85c | 0.0030928 .. 0.065094 | met on the schematic |
-| Y converter's largest deviation from a straight line over +/-0.4 V (the budget's V-to-I share) | at most 0.2 | 0.39459 | %FS | ff_1v98_85c | 0.31722 .. 0.39459 | missed on the schematic |
-| R4: W has the product's sign at (+,+) and (+,-) | at least 1 | 1 | flag | tt_1v80_27c | 1 .. 1 | met on the schematic |
-| R9: the bias current an .op finds at full supply (zero current is no DC solution) | at least 1 | 13.463 | uA | ss_1v62_0c | 13.463 .. 17.203 | met on the schematic |
-| Rms noise of an X-trim decision referred to X, estimate from .noise (the comparator residual's share) | at most 0.25 | 0.45277 | mV | ff_1v98_85c | 0.44799 .. 0.45277 | missed on the schematic |
-| Rms noise of a Y-trim decision referred to Y, estimate from .noise | at most 0.25 | 0.38679 | mV | ff_1v98_85c | 0.37351 .. 0.38679 | missed on the schematic |
-| Rms noise of an output-trim decision referred to W, estimate from .noise | at most 0.25 | 0.38442 | mV | ff_1v98_85c | 0.36474 .. 0.38442 | missed on the schematic |
+The whole-circuit benches (cal, grid, ac, loop, drift, startup, calnoise, op)
+simulate the C-only extraction of the drawn core, its fingers merged
+(layout/merge_extracted.py), with every other block as its schematic; signoff
+prints these as "on the schematic", since the rest of the macro is not drawn.
+The block benches comp, mux, dac and vi simulate schematics only (vi probes the
+core's schematic devices). Feedthrough, nonlinearity and bandwidth are
+therefore shown with the extracted core.
+
+The drawn core (signoff/core.toml):
+
+| Row | Limit | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c | Source |
+|---|---|---|---|---|---|
+| Core with its bias: largest deviation from the fitted product over a 5 by 5 grid (core_nonlinearity) | at most 0.45 %FS | 0.318 | 0.431 | 0.348 | extracted core |
+| DRC (Magic full rules, KLayout deck), LVS against cells/core.spice | zero errors, a match | pass (area 29,754 um2) | | | drawn core |
+
+The macro (signoff/rank_product.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, typical corner | at most 10 | 3.164 | %FS | tt_1v80_27c | 3.164 | 3.164 | met on the schematic |
+| Calibrated product on the 9 by 9 grid, largest error against Rf/R*X*Y/Vref, every corner | at most 10 | 6.0058 | %FS | ss_1v62_0c_rclow | 1.5142 | 6.0058 | met on the schematic |
+| X-to-output feedthrough, Y = 0, X full scale at 1 MHz, codes from the search; dB of full-scale output | at most -40 | -54.385 | dB | ss_1v62_0c sample 5 | -70.337 | -54.385 | met on the schematic |
+| Output offset at X = Y = 0 after calibration, magnitude | at most 1 | 0.17979 | %FS | ss_1v62_0c sample 3 | 0.0034301 | 0.17979 | met on the schematic |
+| Calibration, reset release to done, in cycles of the 10 MHz clock | at most 200 | 152 | cycles | ss_1v62_0c sample 2 | 123 | 152 | met on the schematic |
+| Largest deviation from the best-fit product k*X*Y over the 9 by 9 grid, after calibration | at most 1 | 0.8106 | %FS | ss_1v62_0c_rclow | 0.4145 | 0.8106 | met on the schematic |
+| Product -3 dB bandwidth on Y, X at full scale | at least 10 | 15.87 | MHz | ss_1v62_0c | 15.87 | 28.392 | met on the schematic |
+| Largest scale-factor change from its 27 C value over 0 to 85 C, no mismatch, magnitude | at most 3 | 2.828 | % | ff_1v98_85c | 2.3353 | 2.828 | met on the schematic |
+| Supply current, calibrated and idle at X = Y = 0, clock running | at most 500 | 350.84 | uA | tt_1v80_27c | 350.84 | 350.84 | met on the schematic |
+| Phase margin of the output amplifier's differential feedback loop, loaded by its next stage | at least 60 | 75.58 | deg | ff_1v98_85c | 75.58 | 94.983 | met on the schematic |
+| Phase margin of the output amplifier's common-mode feedback loop | at least 45 | 75.256 | deg | ff_1v98_85c | 75.256 | 83.953 | met on the schematic |
+| Self-biased core bias: end of a 10 us supply ramp to within 1% of its final value | at most 10 | 6.6675 | us | ss_1v62_0c | 4.8775 | 6.6675 | met on the schematic |
+| Self-biased core bias current after the supply ramp (nA where it stays off) | at least 1 | 13.37 | uA | ss_1v62_0c | 13.37 | 17.773 | met on the schematic |
+| Model against transistors on the 9 by 9 DC product grid, largest difference; parameters from this corner's block runs | at most 1 |  | %FS |  |  |  | not measured |
+| Third harmonic on Y, X at full scale, from the model | at most -46 |  | dBc |  |  |  | not measured (stretch) |
+| Self-checking bench of the search logic around the model | at most 0 |  | failures |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Detailed-route violations of the search logic in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| X offset before calibration, referred to X | no limit | -5.3474 | mV | tt_1v80_27c sample 1 | -8.5043 | 10.497 | measured on the schematic (stretch) |
+| Y offset before calibration, referred to Y | no limit | -0.26221 | mV | tt_1v80_27c sample 1 | -1.2576 | 1.1569 | measured on the schematic (stretch) |
+| Output offset before calibration | no limit | 6.6655 | mV | tt_1v80_27c sample 1 | -9.0058 | 14.117 | measured on the schematic (stretch) |
+| X offset after calibration, referred to X | no limit | -0.42 | mV | tt_1v80_27c sample 1 | -0.60377 | 0.49919 | measured on the schematic (stretch) |
+| Y offset after calibration, referred to Y | no limit | 0.40638 | mV | tt_1v80_27c sample 1 | -0.78446 | 0.50482 | measured on the schematic (stretch) |
+| R1: comparator residual input offset after offset storage, worst of swap 0/1 and Vd_A 0, +/-30 mV | at most 0.25 | 0.061233 | mV | ff_1v98_85c sample 6 | 0.005 | 0.061233 | met on the schematic |
+| Comparator: latch rise to out valid at the out = 1 end of the trip's 10 uV bracket | at most 30 | 1.673 | ns | ss_1v62_0c sample 8 | 0.59638 | 1.673 | met on the schematic |
+| Comparator supply current with en = 0 (it is off after calibration) | at most 100 | 1.2334 | nA | ff_1v98_85c sample 3 | 0.084344 | 1.2334 | met on the schematic |
+| Comparator input load while sampling (the amplifier's phase margin assumes 100 fF) | at most 100 | 94.057 | fF | ss_1v62_0c sample 4 | 73.03 | 94.057 | met on the schematic |
+| Comparator's -3 dB bandwidth to the latch input at the decision: calnoise's compare pole (5.5 MHz) bounds it | at most 5.5 | 5.3227 | MHz | ff_1v98_85c sample 2 | 3.1803 | 5.3227 | met on the schematic |
+| Comparator's -3 dB bandwidth to what stages 2 and 3 hold when they open: calnoise's hold pole (20 MHz) bounds it | at most 20 | 18.232 | MHz | ff_1v98_85c sample 2 | 11.048 | 18.232 | met on the schematic |
+| Comparator's own input-referred rms noise at a decision, an estimate from .noise | no limit | 134.3 | uV | tt_1v80_27c sample 1 | 133.11 | 173.63 | measured on the schematic (stretch) |
+| R6: input mux on-resistance, worst path over 0.7-1.1 V | at most 5 | 1.8675 | kOhm | ss_1v62_0c | 0.38028 | 1.8675 | met on the schematic |
+| R2: smallest step of the trim DAC between adjacent codes (monotonic with margin) | at least 0.5 | 0.69546 | LSB | ff_1v98_85c sample 2 | 0.69546 | 0.96897 | met on the schematic |
+| The half-size unit's shift, which centres the search's residual on zero | at least 0.4, at most 0.6 | 0.47476 | LSB | ss_1v62_0c | 0.47476 | 0.50418 | met on the schematic |
+| R5: least \|Vds\| - \|Vdsat\| over the converters, fold, quad, tails and DC cancel at full-scale inputs | at least 50 | 96.029 | mV | ss_1v62_0c_rclow | 96.029 | 145.78 | met on the schematic |
+| X converter's largest deviation from a straight line over +/-0.4 V | at most 0.1 | 0.065094 | %FS | ff_1v98_85c | 0.0030928 | 0.065094 | met on the schematic |
+| Y converter's largest deviation from a straight line over +/-0.4 V (the budget's V-to-I share) | at most 0.2 | 0.39459 | %FS | ff_1v98_85c | 0.31062 | 0.39459 | missed on the schematic |
+| R4: W has the product's sign at (+,+) and (+,-) | at least 1 | 1 | flag | tt_1v80_27c | 1 | 1 | met on the schematic |
+| R9: the bias current an .op finds at full supply (zero current is no DC solution) | at least 1 | 13.37 | uA | ss_1v62_0c | 13.37 | 17.773 | met on the schematic |
+| R11: calibrated 9 by 9 grid, largest deviation from the best-fit k*X*Y, in each mismatch sample | at most 1 | 1.8705 | %FS | ss_1v62_0c sample 3 | 0.5095 | 1.8705 | missed on the schematic |
+| R11, R15: calibrated 9 by 9 grid, largest error against Rf/Rd*X*Y/Vref, in each mismatch sample | at most 10 | 10.84 | %FS | ss_1v62_0c sample 7 | 1.1929 | 10.84 | missed on the schematic |
+| Rms noise of an X-trim decision referred to X, estimate from .noise (the comparator residual's share) | at most 0.25 | 0.54703 | mV | ff_1v98_85c | 0.49893 | 0.54703 | missed on the schematic |
+| Rms noise of a Y-trim decision referred to Y, estimate from .noise | at most 0.25 | 0.48449 | mV | ff_1v98_85c | 0.43103 | 0.48449 | missed on the schematic |
+| Rms noise of an output-trim decision referred to W, estimate from .noise | at most 0.25 | 0.48023 | mV | ff_1v98_85c | 0.42384 | 0.48023 | missed on the schematic |
+| Largest difference at the amplifier's outputs and inputs and the quad sources between the .op solutions found from a working and a stuck-low start | at most 1 | 0.0041075 | mV | ss_1v62_0c | 0.00025456 | 0.0041075 | met on the schematic |
 
 ## Commands
 

@@ -175,3 +175,16 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   rows comp_hold_bw and comp_bw.
 - Failed: a 0.8 pF stage-3 load, to narrow the compare bandwidth, slowed the latch
   to 49 ns near the trip (limit 30 ns). Not landed; the load stays 0.2 pF.
+
+## Output amplifier: a second DC solution with low passives
+- Failed: at ss, 1.62 V, 0 C with the kit's low resistor and capacitor corner,
+  the ac bench's .op landed on a stuck-low state (wp = wn = 41 mV, tip = tin =
+  0.335 V, quad sources pulled down to 0.335 V); supply-ramp benches at the same
+  corner powered up correctly, so the circuit had two DC solutions.
+- Cause: with the outputs low, Rf pulls the amplifier inputs below the input
+  pair's threshold; the anti-latch devices ms1/ms2 (2/1 um) then had to carry
+  the tail out of d1/d2 with their gates at vcm, and at ss with low resistors
+  they could not take half the tail each, so the stuck state held itself.
+- Fix: ms1/ms2 at 8/1 um, able to carry half the tail each there; in operation
+  they carry under 0.3 % of it. The op bench approaches the .op from a working
+  and a stuck-low start at every corner and at ss_1v62_0c_rclow (row op_unique).
