@@ -13,8 +13,13 @@ vgnd vss 0 0
 vsweep nsweep 0 {sweep}
 rsweep nsweep 0 1meg noisy=0
 
-* bias block stand-in, a pmos mirror
-iref pref 0 5u
+* bias block stand-in: icomp = I_T/3 = (2/3)*Vref/Reff as the bias block hands it out,
+* about 5 uA at tt; Reff taken as 4/3 Rd over a copy of Rd, so that the current
+* follows the resistor corner as in the product (a fixed 5 uA left stage 1's storage
+* switch off at slow transistors with low resistors)
+vrd nrd 0 0.4
+xrdb nrd 0 0 sky130_fd_pr__res_high_po_1p41 l=172.47
+fref pref 0 vrd -0.5
 xmr1 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr2 ibs  pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vib ibs ibn 0

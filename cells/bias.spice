@@ -1,47 +1,14 @@
-* bias.spice -- the self-biased replica loop of rank_product and every current it
-* hands out, with its static start-up, bias_ok and the core's common-source
-* regulator.
-*
-* Loop: the replica converter (in core) takes the bench's Vref = V(refp)-V(refn)
-* = 0.4 V; its plus drain rp carries I_T + Vref/Reff into the diode mp0. The
-* mirror mp1/mp0 = 6/9 = 2/3 feeds the NMOS reference mn0, and mn0 sets every tail
-* (the replica's own too), so I_T = (2/3)(I_T + Vref/Reff): I_T = 2*Vref/Reff,
-* about 15.8 uA at tt (Reff = n*Rd + 2/gm, about 50 kOhm). The loop triples any
-* error of the 2/3 ratio (design review R8): mp0 and mp1 are cascoded at one Vds
-* (a low-voltage cascode, mp0c/mp1c with vcp), and the NMOS mirrors are L = 8
-* units, since the tails, at 0.2 V of compliance, cannot be cascoded.
-*
-* Units: PMOS unit = pfet_01v8_lvt W/L = 10/4 carrying I_T/6 (Vov about 0.2 V);
-*        NMOS unit = nfet_01v8     W/L = 40/8 carrying I_T/3 (Vov about 0.1 V,
-*        saturated from Vds = 0.15 V, which the V-to-I sources need at ss; L = 8
-*        halves the output conductance, since the tails cannot be cascoded there).
-* Widths below are multiples of these units (one instance per group: the kit's
-* mismatch scales with the group's area as it would for separate units).
-*
-* Ports
-*   rp rn            replica drains (plus: loop input; minus: dummy diode, bias_ok)
-*   xtp xtn          X converter tails, I_T + I_B = 4/3 I_T each
-*   xbp xbn          X converter sense currents I_B = I_T/3, sourced
-*   ytp ytn rtp rtn  Y converter and replica tails, I_T each
-*   vs               core common source: held 45 mV below vcm by a PMOS follower
-*                    and an OTA
-*   vcm              the bench's 0.9 V common-mode reference (gate only)
-*   dcp dcn          DC-cancel sources into the amplifier inputs, 4/3 I_T each:
-*                    I_T balances the quad, I_T/3 flows through Rf and sets the
-*                    amplifier's input common mode near vcm + 0.2 V
-*   rxp rxn          dac_x's common-mode return: two sinks of I_T/20 at the
-*                    log-pair nodes, matching dac_x's 63.5 units (R2), so the
-*                    log pair still carries 2*I_T
-*   rp               also the DACs' gate line: their units mirror mp0 (dac.spice)
-*   itia icomp       bias currents sourced into the amplifier and the comparator,
-*                    2/3 I_T (about 10.5 uA) each
-*   bias_ok          high once the replica's minus side carries over a quarter of
-*                    I_T, i.e. I_T above 2/3 of its final value (a ratio, so it
-*                    holds at every corner); low at power-up
+* replica bias loop, tails, start-up, bias_ok and the core's common-source regulator
+
 .subckt bias rp rn xtp xtn xbp xbn ytp ytn rtp rtn vs vcm dcp dcn rxp rxn
 + itia icomp bias_ok vdd vss
 
 * ---- replica loop ----
+* I_T = (2/3)(I_T + Vref/Reff) = 2*Vref/Reff, about 15 uA at tt. The loop triples an error
+* of the 2/3 ratio, so mp0 and mp1 are cascoded at one Vds.
+* units: pfet_01v8_lvt 10/4 at I_T/6 (Vov about 0.2 V); nfet_01v8 40/8 at I_T/3, saturated
+* from 0.15 V, with L = 8 because the tails have no room for a cascode. One instance a group,
+* so the kit's mismatch scales with the group's area.
 * mp0: diode of the replica's plus drain, 9 units (1.5 I_T)
 xmp0 a0 rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.6 ps=180.6
 * mp0c: its cascode; with mp1c it holds mp0's and mp1's drains at one level, about
@@ -77,9 +44,10 @@ xmbx2 xbn rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 
 * DC cancel: 8 units each (320 um2: a 1% mismatch is 8 mV at W, inside dac_w's range)
 xmdc1 dcp rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xmdc2 dcn rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* amplifier and comparator bias: 4 units each
+* amplifier bias: 4 units
 xmbt itia rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xmbc icomp rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* comparator bias: 2 units, I_T/3, about 5 uA, the comparator's design current
+xmbc icomp rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * ---- dac_x's common-mode return ----
 * I_T/20 each (0.15 NMOS unit): dac_x's 63.5 units of about I_T/632

@@ -11,10 +11,11 @@ xrd tailp tailn vss sky130_fd_pr__res_high_po_1p41 l=172.47
 
 .subckt vi_x inp inn outp outn tailp tailn ibp ibn vdd vss
 * sense followers
-* 40/4 lvt, bulk at source in its own p-well: weak inversion at I_B, no body effect,
-* 160 um2 for a 0.6 mV pair offset
-xm1p ibp inp tailp tailp sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xm1n ibn inn tailn tailn sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* 42/6 lvt, bulk at source in its own p-well: weak inversion at I_B, no body effect,
+* 250 um2 for a 0.6 mV pair offset; W/L = 7 places the tail between I_B's source
+* (fast, hot, 1.62 V) and the tail sink (slow, cold, low Rd)
+xm1p ibp inp tailp tailp sky130_fd_pr__nfet_01v8_lvt w=42 l=6 ad=12.18 as=12.18 pd=84.6 ps=84.6
+xm1n ibn inn tailn tailn sky130_fd_pr__nfet_01v8_lvt w=42 l=6 ad=12.18 as=12.18 pd=84.6 ps=84.6
 
 * feedback devices
 * 80/4 lvt: Vov 0.17 V at ss, keeps the sense drain 0.15 V above its source at 1.1 V in
