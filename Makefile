@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sar_cosim.sv rtl/sar.sv
 
 .PHONY: all rtl sim test pytest signoff pending clean
-.PHONY: layout layout-png extract
+.PHONY: layout layout-png extract model
 
 all: rtl
 
@@ -18,7 +18,7 @@ rtl: build/sar.vvp
 sim: rtl
 	signoff sim signoff/rank_product.toml grid --corner tt_1v80_27c
 
-pytest: rtl
+pytest: rtl model
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -39,7 +39,7 @@ extract: layout
 layout-png: layout
 	$(PYTHON_EXE) layout/core_png.py build/layout/core.gds doc/core_layout.png
 
-signoff: rtl pending layout extract
+signoff: rtl model pending layout extract
 	@set -e; for c in $(CONFIGS); do echo "==== signoff run $$c"; signoff run $$c; done
 
 test: pytest signoff
@@ -75,3 +75,47 @@ comp-sweep:
 	/usr/bin/time -f "cpu %U s user, %S s system" signoff sim signoff/rank_product.toml comp \
 	  --at sweep=1 -j 3 --out build/comp_sweep
 	@grep -H '^case' build/comp_sweep/spec/comp/*/run.log
+
+# the Verilog-A model, compiled by OpenVAF for ngspice (the model bench loads it)
+build/model/rank_product.osdi: model/rank_product.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+model: build/model/rank_product.osdi
+
+# the search logic through the kit's stock OpenROAD flow (sky130hd), synthesis to detailed
+# route, into build/flow/; prints the route violations and the worst slow and fast slacks
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# the datasheet's curves: a calibration at tt, the Y response and the scale factor's drift at
+# the three corners, each run without mismatch, then doc/*.png by doc/datasheet_plots.py
+# (matplotlib in a venv of its own)
+DS_RUNS := build/datasheet/cal/tt_1v80_27c \
+  $(foreach c,tt_1v80_27c ss_1v62_0c ff_1v98_85c,build/datasheet/ac/$(c) build/datasheet/drift/$(c))
+
+.PHONY: datasheet-plots
+datasheet-plots: rtl extract build/plot-venv/bin/python
+	@set -e; for r in $(DS_RUNS); do \
+	  bench=$$(basename $$(dirname $$r)); corner=$$(basename $$r); \
+	  echo "signoff sim $$bench --corner $$corner"; mkdir -p $$(dirname $$r); \
+	  signoff sim signoff/rank_product.toml $$bench --corner $$corner --samples 0 --out $$r > $$r.log 2>&1 \
+	    || { cat $$r.log; exit 1; }; \
+	done
+	build/plot-venv/bin/python doc/datasheet_plots.py build/datasheet doc
+
+build/plot-venv/bin/python:
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/python -m pip install -q --disable-pip-version-check matplotlib==3.11.2 numpy==2.4.6
+
+# records of the model too long for CI: crossplots, a long spectrum and calibration
+# over offset draws, into doc/model_records.md and its plots
+MODEL_RECORD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_85c
+
+.PHONY: model-records
+model-records: model
+	@set -e; for c in $(MODEL_RECORD_CORNERS); do \
+	  signoff sim signoff/rank_product.toml model --corner $$c --samples 0 --out build/model_records/$$c; \
+	done
+	python3 benches/model_records.py build/model_records $(MODEL_RECORD_CORNERS)

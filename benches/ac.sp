@@ -41,6 +41,7 @@ ac dec 40 100k 300meg
 let g = mag(v(wp) - v(wn))
 let g0 = g[0]
 let gdc = g0
+wrdata ac_y.txt g
 echo "gain_lf = $&gdc"
 let glim = g0/sqrt(2)
 meas ac f3db when g=glim fall=1

@@ -173,6 +173,11 @@ end
 set wr_singlescale
 wrdata cal_logic.txt v(l_clk) v(l_rst_n) v(done)
 wrdata cal_ft.txt w
+* codes against time, for the datasheet's plot
+let kx = (v(cx0) gt 0.9) + 2*(v(cx1) gt 0.9) + 4*(v(cx2) gt 0.9) + 8*(v(cx3) gt 0.9) + 16*(v(cx4) gt 0.9) + 32*(v(cx5) gt 0.9)
+let ky = (v(cy0) gt 0.9) + 2*(v(cy1) gt 0.9) + 4*(v(cy2) gt 0.9) + 8*(v(cy3) gt 0.9) + 16*(v(cy4) gt 0.9) + 32*(v(cy5) gt 0.9)
+let kw = (v(cw0) gt 0.9) + 2*(v(cw1) gt 0.9) + 4*(v(cw2) gt 0.9) + 8*(v(cw3) gt 0.9) + 16*(v(cw4) gt 0.9) + 32*(v(cw5) gt 0.9)
+wrdata cal_codes.txt kx ky kw
 let x = v(xp) - v(xn)
 let y = v(yp) - v(yn)
 wrdata cal_grid_xyw.txt x y w

@@ -1,31 +1,13 @@
-* dac.spice -- 6-bit binary-weighted current-steering trim DAC of rank_product,
-* with a half-size unit that centres the search's residual on zero.
-*
-* One cell for all three trims. Its unit sources are mirrors of the bias loop's
-* PMOS reference diode (bias: mp0, 9 units of pfet_01v8_lvt 10/4 carrying
-* 1.5*I_T): the port vg is that diode's gate, so the unit current tracks I_T and
-* the trim's range tracks Rd. Unit: W/L = wu/35.2 (two wu/17.6 in series):
-*   wu = 0.84 (dac_x, dac_y): about 25 nA, 1 mV at X (Iu*Rd), 1.27 mV at Y;
-*   wu = 0.42 (dac_w):        about 12.5 nA, 1 mV at W (2*Iu*Rf).
-* Bit k (b0 the LSB) sends 2^k units to outp when 1, to outn when 0, so code c
-* sends c units to outp and 63 - c to outn: a differential (2c - 63)*Iu, and the
-* half unit adds +Iu/2 to outp (h = 1) or to outn (h = 0). The common mode is
-* 63.5*Iu, always, into the two outputs together.
-* Every trim is wired so that a higher code moves its offset up.
-*
-* Why a mirror of mp0 and not a diode of the DAC's own: a 25 nA diode would have
-* to charge the units' gates (tens of pF) by itself, a time constant of microseconds
-* (see docs/failures.md); mp0 carries 24 uA, so vg settles in about 0.1 us.
-* Sources: pfet_01v8_lvt at mp0's current density (Vov about 0.2 V, so the
-* outputs work up to about vdd - 0.3 V, the log-pair nodes at ss); 30 um2 a unit
-* (wu = 0.84), sigma(I)/I about 2 %, so the largest step error (MSB against the
-* 31 below) has a sigma near 0.15 LSB. A bit of 2^k units is 2^k fingers of the
-* unit's width (nf = 2^k), so the width effects stay those of one unit and the
-* ratios are exact by construction. Switches: pfet_01v8_lvt 0.55/0.35, a few mV
-* drop at these currents. Each logic input meets two kit inverters
-* (sky130_fd_sc_hd): the first gives the complement that turns the outp switch on,
-* the second the true level for the outn switch.
+* 6-bit binary-weighted current-steering trim dac with a half-size unit
+
 .subckt dac b0 b1 b2 b3 b4 b5 h vg outp outn vdd vss wu=0.84
+* units mirror the bias loop's diode mp0 through vg, so the range tracks Rd; a 25 nA
+* diode of the dac's own would take microseconds to charge the units' gates.
+* unit: two wu/17.6 pfet_01v8_lvt in series at mp0's density; wu = 0.84 gives about
+* 25 nA (1 mV at X, 1.3 mV at Y), wu = 0.48 about 14 nA (1.07 mV at W at ss, where
+* Rf/Reff is least). 30 um2 a unit: sigma(I)/I about 2 %.
+* bit k is 2^k fingers of the unit (nf = 2^k), so the ratios are exact by construction.
+* code c sends c units to outp and 63 - c to outn; the common mode is always 63.5 units.
 * bit 0: 1 unit
 xmsa0 sa0 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wu*1} l=17.6 nf=1 ad={0.29*wu*1} as={0.29*wu*1} pd={1*(wu+0.58)} ps={1*(wu+0.58)}
 xmsb0 s0 vg sa0 vdd sky130_fd_pr__pfet_01v8_lvt w={wu*1} l=17.6 nf=1 ad={0.29*wu*1} as={0.29*wu*1} pd={1*(wu+0.58)} ps={1*(wu+0.58)}

@@ -55,7 +55,7 @@ xbias rp rn xtp xtn xbp xbn ytp ytn rtp rtn vs vcm tip tin gp gn
 * ---- trims ----
 xdac_x l_cx0 l_cx1 l_cx2 l_cx3 l_cx4 l_cx5 l_hx rp gp gn vdd vss dac wu=0.84
 xdac_y l_cy0 l_cy1 l_cy2 l_cy3 l_cy4 l_cy5 l_hy rp sb sa vdd vss dac wu=0.84
-xdac_w l_cw0 l_cw1 l_cw2 l_cw3 l_cw4 l_cw5 l_hw rp tip tin vdd vss dac wu=0.42
+xdac_w l_cw0 l_cw1 l_cw2 l_cw3 l_cw4 l_cw5 l_hw rp tip tin vdd vss dac wu=0.48
 * the output amplifier (tia) joins at tip, tin (its inputs), wp, wn (its outputs) and itia
 * ---- calibration comparator ----
 xcomp wp wn sample latch swap comp_en icomp cmp vdd vss comp

@@ -125,8 +125,9 @@ Second review of the plan (cases that held)
      - A keep-or-clear search leaves up to one LSB.
      - A
      - A half-size unit in each DAC, steered at the end of its search.
-     - tb/sar_tb.sv (every residual within half an LSB); dac bench (row
-       dac_half_unit).
+     - logic bench (row logic_bench: every code within one LSB of the null
+       that the case's equations give, exactly on it without comparator
+       noise); dac bench (row dac_half_unit).
 
 Review of the first cut by simulation (R11 to R15, crossings)
 -------------------------------------------------------------
@@ -209,10 +210,34 @@ Review of the first cut by simulation (R11 to R15, crossings)
      - Crossings not run: slow and cold, fast and hot at low supply, passives
        against transistors, ss hot at 1.98 V.
      - B
-     - Run (make crossings): every figure meets its row except
-       vi_x_linearity, 0.101 %FS at ff_1v62_85c (limit 0.1), which is listed,
-       and the rows already listed (vi_y_linearity, cal_noise_*).
-     - doc/crossings.md, 50 runs, schematic core.
+     - Run (make crossings). vi_x_linearity read 0.101 %FS at ff_1v62_85c
+       (limit 0.1): the sense followers went from 40/4 to 42/6, which places
+       the tail between I_B's source and the tail sink (doc/failures.md).
+       Every other figure meets its row except the rows already listed
+       (vi_y_linearity, cal_noise_*).
+     - doc/crossings.md: vi 0.090 %FS at ff_1v62_85c, at most 0.078 at the
+       other crossings, schematic core.
+   * - X2
+     - The comp bench read an input load of 16.6 fF at ss_1v62_0c_rclow: its
+       fixed 5 uA bias left stage 1's storage switch off there, while the
+       product fed the comparator 10.4 uA, twice its design current.
+     - B
+     - The bias block feeds I_T/3, and the bench's stand-in follows the
+       resistor corner as I_T does (doc/failures.md).
+     - comp bench at ss_1v62_0c_rclow with 8 mismatch samples: residual at
+       most 0.070 mV, cin_ff 32 to 63 fF; rows comp_* at the sign-off
+       corners in CI.
+   * - X3
+     - The Y trim's state pair (X = +ref and X = -ref, Y = 0) reads the
+       x^3 term of W at Y = 0 as Y offset: about x3*Vref/k, 1.2 mV for
+       x3 = 0.003. The x^2 term moves the Y trim's null by about
+       2*x2*(the X offset left after the X trim)/k.
+     - B
+     - None yet: both terms are part of R11's residual. The logic bench
+       works out each trim's null from the model's equations, so the logic
+       is judged on what the comparator sees.
+     - logic bench (row logic_bench); cal bench rows cal_grid_nonlinearity
+       and cal_grid_product_error.
 
 Reviews of the changed plans of this round
 ------------------------------------------

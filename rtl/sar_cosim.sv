@@ -1,14 +1,6 @@
 `timescale 1ns / 1ns
-// sar_cosim: sar with one input vector and two output vectors, for ngspice's d_cosim with
-// Icarus (simulation = "ivlng"; rtl/sar_harness.spice). d_cosim maps each vector MSB first: in
-// a bracket list the first node is the highest bit, and the outputs run vctl then vcode.
-// Icarus's shim in ngspice handles a port of at most 32 bits (a wider one hangs the
-// simulation), so the 35 outputs are two vectors:
-//
-//   vin[3:0]    = {clk, rst_n, bias_ok, cmp}
-//   vctl[16:0]  = {sat, done, half_w, half_y, half_x, comp_en, swap, latch, sample,
-//                  y_sel[3:0], x_sel[3:0]}      (vctl[0] is x_sel[0], norm)
-//   vcode[17:0] = {code_w[5:0], code_y[5:0], code_x[5:0]}   (vcode[0] is code_x[0])
+// ngspice's Icarus shim hangs on a port wider than 32 bits, so the 35 outputs
+// leave as two vectors; d_cosim maps each vector MSB first
 module sar_cosim (
     input  logic [3:0]  vin,
     output logic [16:0] vctl,

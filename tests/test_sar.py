@@ -1,13 +1,4 @@
-"""Tests of the calibration search logic (rtl/sar.sv) and its ngspice harness.
-
-test_sar_bench builds tb/sar_tb.sv with Icarus and runs it: the bench checks the search around
-a model of the analog path and prints failures and reset_unknowns.
-test_sar_cosim builds the d_cosim image from rtl/sar_cosim.sv and runs tests/cases/sar_cosim.sp
-in ngspice: the logic driven by voltage sources through rtl/sar_harness.spice, the codes read
-back after every bit. A missing tool, a time-out, a crash or an output that does not parse
-fails; nothing is skipped.
-"""
-
+import importlib.util
 import math
 import re
 import shutil
@@ -17,7 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "tests" / "cases" / "sar_cosim.sp"
+CASES = ROOT / "tests" / "cases"
+DECK = CASES / "sar_cosim.sp"
 VVP_IN_DECK = '"$ROOT/build/sar.vvp"'
 
 # The decisions that the deck's cmp source gives, MSB first, one list a trim.
@@ -99,20 +91,68 @@ def test_expected_codes():
     assert during == [32, 16, 8, 4, 2, 1] and final == 0
 
 
-def test_sar_bench(tmp_path):
-    iverilog, vvp = tool("iverilog"), tool("vvp")
-    image = tmp_path / "sar_tb.vvp"
-    build = run([iverilog, "-g2012", "-Wall", "-s", "sar_tb", "-o", image,
-                 ROOT / "tb" / "sar_tb.sv", ROOT / "rtl" / "sar.sv"], tmp_path, 120)
-    assert build.returncode == 0, build.stdout + build.stderr
-    bench = run([vvp, "-n", image], tmp_path, 600)
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_parse_known():
+    logic = logic_bench()
+    values = logic.parse((CASES / "logic_log_known.txt").read_text())
+    assert values == {"failures": 9, "reset_unknowns": 2, "cases": 3045, "misses": 3}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_log_garbled.txt", "not a count"),
+    ("logic_log_missing.txt", "not printed: reset_unknowns"),
+    ("logic_log_timeout.txt", "ran out of cycles"),
+])
+def test_logic_parse_bad_input(name, message):
+    logic = logic_bench()
+    with pytest.raises(logic.BenchError, match=message):
+        logic.parse((CASES / name).read_text())
+
+
+def test_logic_parse_repeats_and_end():
+    logic = logic_bench()
+    known = (CASES / "logic_log_known.txt").read_text()
+    with pytest.raises(logic.BenchError, match="printed twice"):
+        logic.parse(known + "failures = 0\n")
+    with pytest.raises(logic.BenchError, match="end exactly once"):
+        logic.parse(known.replace("sar_tb finished", "sar_tb stopped"))
+    with pytest.raises(logic.BenchError, match="not a count"):
+        logic.parse(known.replace("reset_unknowns = 2", "reset_unknowns = -2"))
+    with pytest.raises(logic.BenchError, match="end exactly once"):
+        logic.parse("")
+
+
+def test_logic_missing_tool(tmp_path, monkeypatch, capsys):
+    logic = logic_bench()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert logic.main(["--work", str(tmp_path / "work")]) != 0
+    assert "not installed" in capsys.readouterr().err
+
+
+def test_logic_build_failure(tmp_path, capsys):
+    logic = logic_bench()
+    tool("iverilog")
+    logic.SOURCES = logic.SOURCES + ["tb/no_such_file.sv"]
+    assert logic.main(["--work", str(tmp_path)]) != 0
+    assert "iverilog failed" in capsys.readouterr().err
+
+
+def test_logic_bench(tmp_path):
+    tool("iverilog"), tool("vvp")
+    bench = run(["python3", ROOT / "benches" / "logic.py", "--work", tmp_path], ROOT, 900)
     log = bench.stdout + bench.stderr
-    (tmp_path / "sar_tb.log").write_text(log)
-    values = figures(log, ["failures", "reset_unknowns", "searches"])
+    assert bench.returncode == 0, log[-4000:]
+    values = figures(bench.stdout, ["failures", "reset_unknowns", "cases", "misses"])
     assert values["failures"] == 0, log[-4000:]
     assert values["reset_unknowns"] == 0, log[-4000:]
-    assert values["searches"] > 1000, "the bench ran fewer searches than it holds"
-    assert bench.returncode == 0, log[-4000:]
+    assert values["misses"] == 0, log[-4000:]
+    assert values["cases"] >= 3000, "the bench ran fewer cases than it holds"
 
 
 def test_sar_cosim(tmp_path):

@@ -115,8 +115,17 @@ The macro (signoff/rank_product.toml):
     make layout     the drawn core from layout/core.tcl into build/layout/ (Magic)
     make extract    the core's C-only extraction, fingers merged, for the benches
     make layout-png doc/core_layout.png from the built layout
-    make test       pytest (measurement code, search logic, extraction merge),
-                    then `signoff run` on every configuration in signoff/
+    make model      the Verilog-A model, compiled by OpenVAF into build/model/
+    make flow       the search logic through the kit's stock OpenROAD flow
+                    (sky130hd), printing route violations and slow and fast slacks
+    make test       pytest (measurement code, search logic, extraction merge,
+                    model and flow scripts), then `signoff run` on every
+                    configuration in signoff/
+    make model-records  the model's long records (crossplots, spectrum,
+                    calibration over 1000 offset draws; outside CI, results in
+                    doc/model_records.md)
+    make datasheet-plots  the datasheet's curves from transistor runs (outside
+                    CI; matplotlib in a venv of its own)
     make crossings  each block's shortest bench at the five crossings (outside
                     CI; results in doc/crossings.md)
     make comp-sweep the comparator's full residual sweep (outside CI; results in
@@ -125,7 +134,8 @@ The macro (signoff/rank_product.toml):
 
 The project needs the `signoff` tool (the project's sign-off command; `signoff
 help` describes it), ngspice 45 with XSPICE, Icarus Verilog, Magic, Netgen,
-KLayout and the sky130A kit under $PDK_ROOT. The last line `signoff run` prints
+KLayout, OpenVAF, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts
+under $FLOW_HOME, and the sky130A kit under $PDK_ROOT. The last line `signoff run` prints
 is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, signoff/pending, which CI prints;
 every row, cell and fault of the specification not met or not built yet stands
@@ -136,8 +146,12 @@ there with its reason.
 - cells/ the circuits; layout/core.tcl the drawn core (Magic, the kit's device
   generators), layout/merge_extracted.py the finger merge of its extraction,
   layout/core_png.py its picture; rtl/ the search logic and its ngspice harness;
-  tb/ its Icarus bench; benches/ the ngspice decks, benches/measure.py (the post
-  script for figures that need more than a meas) and the generated grid stimuli.
+  tb/ its self-checking Icarus bench (tb/sar_tb.sv) around the model's equations
+  (tb/analog_model.sv); model/rank_product.va the Verilog-A model; flow/ the
+  logic's OpenROAD flow script, settings and constraints; benches/ the ngspice
+  decks, benches/measure.py (the post script for figures that need more than a
+  meas), the command benches model.py and logic.py, benches/model_records.py and
+  the generated grid stimuli.
 - signoff/rank_product.toml the whole macro's configuration (it includes the
   locked limits, signoff/rank_product.limits.toml); signoff/core.toml the drawn
   core's (DRC, LVS, extraction and the row core_nonlinearity; it includes
@@ -145,6 +159,8 @@ there with its reason.
   signoff/crossings/crossings.toml the crossing corners, run outside CI.
 - tests/ pytest tests, tests/cases/ inputs written here, tests/faults/ the
   planted faults (patches applied to a copy by signoff).
+- doc/datasheet.md the datasheet; doc/datasheet_plots.py makes its curves.
 - doc/design_review.rst the review record (cases, fixes, tests);
   doc/failures.md the design failures met and their fixes; doc/crossings.md and
-  doc/comp_sweep.md the recorded long runs; doc/core_layout.png the drawn core.
+  doc/comp_sweep.md and doc/model_records.md the recorded long runs;
+  doc/core_layout.png the drawn core.

@@ -188,3 +188,57 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
 - Fix: ms1/ms2 at 8/1 um, able to carry half the tail each there; in operation
   they carry under 0.3 % of it. The op bench approaches the .op from a working
   and a stuck-low start at every corner and at ss_1v62_0c_rclow (row op_unique).
+
+## vi_x: linearity at low supply, fast and hot
+- Failed: vi_x_linearity 0.101 %FS at ff, 1.62 V, 85 C with low passives (limit
+  0.1), schematic, vi bench at the crossing ff_1v62_85c. The error was a
+  compression at both ends of the X range.
+- Cause: the sense followers' Vgs sets the tail level, and with it the room left
+  to I_B's PMOS source above and to the tail sink below. At 40/4 the followers'
+  Vgs was small at ff and 85 C, and I_B's source ran short of Vds at full
+  scale. Wider fold devices made it worse (0.114 %FS at 120/4, 0.138 at 160/4).
+  Followers at W/L = 5 (30/6) gave 0.066 %FS there, but 0.22 %FS at ss with low
+  passives, where the tail sink ran short instead.
+- Fix: followers at 42/6 (W/L = 7, 252 um2): 0.090 %FS at ff_1v62_85c, 0.078 at
+  ss_1v62_0c_rclow and at most 0.071 elsewhere (doc/crossings.md).
+
+## Comparator bias: bench and product fed it different currents
+- Failed: the comp bench read cin_ff 16.6 fF at ss_1v62_0c_rclow against 73 to
+  94 fF at the other crossings.
+- Cause: stage 1's storage switch (minimum nfet_01v8_lvt, gate at vdd) sits at
+  the stage's output level, vdd less I*R. The bench fed the comparator a fixed
+  5 uA, so with low resistors I*R fell to about 0.56 V, the node rose to 1.06 V
+  and the switch's threshold with body effect (0.84 V) left it off (gds 8.6 nS):
+  the gate node followed the input at 1 MHz. The product was different again: the
+  bias block fed 2/3 I_T (10.4 uA at tt), twice the comparator's design current,
+  so no bench figure of the comparator described the product.
+- Fix: the bias block feeds I_T/3 (about 5 uA, 2 units), and the comp bench's
+  stand-in is a current of the same form, (2/3)*Vref/Reff over a copy of Rd, so
+  it follows the resistor corner (5.00 / 4.48 / 5.63 / 5.99 uA against the
+  product's I_T/3 of 5.03 / 4.46 / 5.70 / 5.92 uA at tt / ss / ff / ss with low
+  passives, from the op bench). At ss_1v62_0c_rclow with 8 mismatch samples the
+  residual offset is at most 0.070 mV, so offset storage completes. The switch
+  still works in weak inversion at the slow corners (gds 1.6 uS at ss), and cin_ff
+  there reads 32 to 91 fF over the samples, because the 1 MHz reading includes the
+  switch's resistance; the row (at most 100 fF) holds.
+
+## dac_w: range short of ±32 mV at ss
+- Failed: the model bench's block runs read dac_w's step as 0.879 mV at W at
+  ss_1v62_0c (1.002 at tt, 1.118 at ff), so its range was ±27.7 mV against the
+  ±32 mV that each trim must span. dac_x and dac_y reach ±33.2 and ±41.8 mV there.
+- Cause: dac_w's unit (wu = 0.42, the kit's narrowest pfet_01v8_lvt) scales with
+  I_T = 2*Vref/Reff while W = 2*Iu*Rf, and Rf/Reff is least at ss. The narrow
+  unit also carries less than its width says.
+- Fix: wu = 0.48 for dac_w: ±33.8 mV at ss and ±37.7 mV at tt (model bench);
+  the step is about 1.3 mV at ff. Rows trim_range_x, trim_range_y and
+  trim_range_w hold each range at every corner.
+
+## Grid staircase: plateaus shorter than the bias loop's settling
+- Found by the model bench (open): an X step of the grid and cal benches'
+  staircase disturbs the bias loop (rp, vbn) for about 1 us, longer than the
+  450 ns first plateau, and the 50 ns step ceiling leaves about ±1.5 mV of
+  ripple on a plateau. At tt the transistors' grid nonlinearity read 0.58 %FS
+  with that staircase and 0.51 %FS with a 2 us first plateau, 300 ns steps and a
+  10 ns step ceiling (the model bench's). The cal and grid benches keep their
+  staircase for CI's time; their nonlinearity figures read up to about
+  0.07 %FS high.
