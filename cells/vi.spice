@@ -11,11 +11,11 @@ xrd tailp tailn vss sky130_fd_pr__res_high_po_1p41 l=172.47
 
 .subckt vi_x inp inn outp outn tailp tailn ibp ibn vdd vss
 * sense followers
-* 42/6 lvt, bulk at source in its own p-well: weak inversion at I_B, no body effect,
-* 250 um2 for a 0.6 mV pair offset; W/L = 7 places the tail between I_B's source
-* (fast, hot, 1.62 V) and the tail sink (slow, cold, low Rd)
-xm1p ibp inp tailp tailp sky130_fd_pr__nfet_01v8_lvt w=42 l=6 ad=12.18 as=12.18 pd=84.6 ps=84.6
-xm1n ibn inn tailn tailn sky130_fd_pr__nfet_01v8_lvt w=42 l=6 ad=12.18 as=12.18 pd=84.6 ps=84.6
+* 45/5 lvt, bulk at source in its own p-well: weak inversion at I_B, no body effect,
+* 225 um2 for a 0.6 mV pair offset. W/L = 9 sets the tail level: above W/L = 9.5 I_B's
+* source runs short (fast, hot, 1.62 V), below 8.7 the core's linearity at ss falls
+xm1p ibp inp tailp tailp sky130_fd_pr__nfet_01v8_lvt w=45 l=5 ad=13.05 as=13.05 pd=90.6 ps=90.6
+xm1n ibn inn tailn tailn sky130_fd_pr__nfet_01v8_lvt w=45 l=5 ad=13.05 as=13.05 pd=90.6 ps=90.6
 
 * feedback devices
 * 80/4 lvt: Vov 0.17 V at ss, keeps the sense drain 0.15 V above its source at 1.1 V in

@@ -211,12 +211,14 @@ Review of the first cut by simulation (R11 to R15, crossings)
        against transistors, ss hot at 1.98 V.
      - B
      - Run (make crossings). vi_x_linearity read 0.101 %FS at ff_1v62_85c
-       (limit 0.1): the sense followers went from 40/4 to 42/6, which places
-       the tail between I_B's source and the tail sink (doc/failures.md).
+       (limit 0.1): the sense followers went from 40/4 to 45/5, which places
+       the tail between I_B's source and the tail sink; W/L = 9 is also what
+       the core's own row at ss allows (doc/failures.md).
        Every other figure meets its row except the rows already listed
        (vi_y_linearity, cal_noise_*).
-     - doc/crossings.md: vi 0.090 %FS at ff_1v62_85c, at most 0.078 at the
-       other crossings, schematic core.
+     - doc/crossings.md: vi 0.099 %FS at ff_1v62_85c, at most 0.075 at the
+       other crossings, schematic core; core_nonlinearity 0.439 %FS at ss
+       (signoff/core.toml, extracted core).
    * - X2
      - The comp bench read an input load of 16.6 fF at ss_1v62_0c_rclow: its
        fixed 5 uA bias left stage 1's storage switch off there, while the
@@ -238,6 +240,24 @@ Review of the first cut by simulation (R11 to R15, crossings)
        is judged on what the comparator sees.
      - logic bench (row logic_bench); cal bench rows cal_grid_nonlinearity
        and cal_grid_product_error.
+   * - X4
+     - dac_w spanned ±27.7 mV referred to W at ss_1v62_0c (step 0.879 mV),
+       short of the ±32 mV that each trim must span.
+     - B
+     - dac_w's unit at wu = 0.48 (doc/failures.md): ±33.8 mV at ss.
+     - model bench, rows trim_range_x, trim_range_y and trim_range_w at
+       every corner; the planted fault dac_msb_copied must fail
+       trim_range_x.
+   * - X5
+     - The grid and cal benches' staircase (450 ns first plateau, 50 ns step
+       ceiling) is shorter than the bias loop's settling after an X step:
+       the transistors' grid nonlinearity at tt read 0.58 %FS against 0.51
+       with a settled staircase.
+     - C
+     - None: CI's time. The figures read up to about 0.07 %FS high, and the
+       rows they miss are listed with that note.
+     - model bench (nonlinearity_transistors_pct, settled staircase) against
+       the grid bench at the same corner.
 
 Reviews of the changed plans of this round
 ------------------------------------------

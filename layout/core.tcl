@@ -5,8 +5,8 @@ set core_nf 4
 set vi_w 300
 set vi_l 0.5
 set vi_nf 6
-set sense_w 42
-set sense_l 6
+set sense_w 45
+set sense_l 5
 set sense_nf 2
 set fold_w 80
 set fold_l 4

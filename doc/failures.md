@@ -199,8 +199,13 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   scale. Wider fold devices made it worse (0.114 %FS at 120/4, 0.138 at 160/4).
   Followers at W/L = 5 (30/6) gave 0.066 %FS there, but 0.22 %FS at ss with low
   passives, where the tail sink ran short instead.
-- Fix: followers at 42/6 (W/L = 7, 252 um2): 0.090 %FS at ff_1v62_85c, 0.078 at
-  ss_1v62_0c_rclow and at most 0.071 elsewhere (doc/crossings.md).
+- Followers at 42/6 (W/L = 7) gave 0.090 %FS at ff_1v62_85c, but the drawn
+  core's own row, core_nonlinearity, rose to 0.481 %FS at ss (limit 0.45; 0.431
+  at 40/4), and CI failed. With the extracted core, core_nonlinearity at ss
+  reads 0.481 / 0.454 / 0.451 / 0.439 / 0.431 %FS at W/L = 7 / 8 / 8.4 / 9 / 10,
+  while vi_x_linearity at ff_1v62_85c reads 0.090 / 0.096 / - / 0.099 / 0.101.
+- Fix: followers at 45/5 (W/L = 9, 225 um2): core_nonlinearity 0.439 %FS at ss,
+  vi_x_linearity 0.099 %FS at ff_1v62_85c. Both margins are small (2 % and 1 %).
 
 ## Comparator bias: bench and product fed it different currents
 - Failed: the comp bench read cin_ff 16.6 fF at ss_1v62_0c_rclow against 73 to
