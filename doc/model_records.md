@@ -8,15 +8,15 @@ They were made by `make model-records`, which runs `signoff sim signoff/rank_pro
 
 | Parameter | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| Agreement with the transistors on the grid (%FS) | 0.060 | 0.114 | 0.027 |
-| Scale factor k | 1.0298 | 1.0492 | 0.9962 |
-| X offset at code 32 (mV) | 0.274 | 0.370 | 0.204 |
+| Agreement with the transistors on the grid (%FS) | 0.058 | 0.111 | 0.029 |
+| Scale factor k | 1.0288 | 1.0482 | 0.9952 |
+| X offset at code 32 (mV) | 0.275 | 0.370 | 0.204 |
 | Y offset at code 32 (mV) | 0.355 | 0.477 | 0.268 |
 | Output offset at code 32 (mV) | 0.304 | 0.468 | 0.178 |
-| x^3*y term at full scale (% of the product) | 0.805 | 1.344 | 0.211 |
-| x*y^3 term at full scale (% of the product) | -0.775 | -0.649 | -1.016 |
+| x^3*y term at full scale (% of the product) | 0.710 | 1.202 | 0.154 |
+| x*y^3 term at full scale (% of the product) | -0.774 | -0.648 | -1.016 |
 | LSB of dac_x, dac_y, dac_w (mV) | 1.085, 1.389, 1.195 | 1.052, 1.326, 1.074 | 1.111, 1.449, 1.310 |
-| Y path and output poles (MHz) | 75.8, 21.1 | 321.8, 16.3 | 57.6, 28.2 |
+| Y path and output poles (MHz) | 75.8, 21.1 | 320.8, 16.3 | 57.6, 28.2 |
 | Product bandwidth on Y, X = +0.4 V (MHz) | 19.69 | 16.21 | 23.74 |
 
 ## Crossplots
@@ -27,16 +27,16 @@ W is swept against one input from -0.4 to +0.4 V in 10 mV steps, with the other 
 
 | Curve | tt_1v80_27c slope, deviation | ss_1v62_0c slope, deviation | ff_1v98_85c slope, deviation |
 |---|---|---|---|
-| W against X, Y = -0.4 V | -1.0260, 0.320 | -1.0499, 0.545 | -0.9867, 0.081 |
-| W against X, Y = -0.2 V | -0.5155, 0.160 | -0.5268, 0.272 | -0.4968, 0.041 |
+| W against X, Y = -0.4 V | -1.0244, 0.283 | -1.0479, 0.487 | -0.9854, 0.059 |
+| W against X, Y = -0.2 V | -0.5147, 0.141 | -0.5259, 0.243 | -0.4962, 0.030 |
 | W against X, Y = +0.0 V | +0.0009, 0.000 | +0.0013, 0.001 | +0.0007, 0.000 |
-| W against X, Y = +0.2 V | +0.5174, 0.160 | +0.5294, 0.273 | +0.4981, 0.041 |
-| W against X, Y = +0.4 V | +1.0278, 0.321 | +1.0523, 0.546 | +0.9880, 0.081 |
-| W against Y, X = -0.4 V | -1.0325, 0.309 | -1.0582, 0.264 | -0.9915, 0.391 |
-| W against Y, X = -0.2 V | -0.5128, 0.154 | -0.5233, 0.132 | -0.4947, 0.196 |
+| W against X, Y = +0.2 V | +0.5165, 0.141 | +0.5284, 0.244 | +0.4975, 0.030 |
+| W against X, Y = +0.4 V | +1.0262, 0.283 | +1.0504, 0.488 | +0.9867, 0.059 |
+| W against Y, X = -0.4 V | -1.0305, 0.308 | -1.0556, 0.263 | -0.9901, 0.390 |
+| W against Y, X = -0.2 V | -0.5121, 0.154 | -0.5226, 0.131 | -0.4942, 0.195 |
 | W against Y, X = +0.0 V | +0.0007, 0.000 | +0.0010, 0.000 | +0.0005, 0.000 |
-| W against Y, X = +0.2 V | +0.5142, 0.155 | +0.5253, 0.132 | +0.4957, 0.196 |
-| W against Y, X = +0.4 V | +1.0339, 0.309 | +1.0602, 0.264 | +0.9926, 0.392 |
+| W against Y, X = +0.2 V | +0.5136, 0.154 | +0.5246, 0.132 | +0.4952, 0.196 |
+| W against Y, X = +0.4 V | +1.0319, 0.308 | +1.0576, 0.263 | +0.9911, 0.391 |
 
 ## Spectrum on Y
 
@@ -48,10 +48,10 @@ A sine of 0.4 V amplitude at 1 MHz drives Y with X at +0.4 V; the harmonics of W
 |---|---|---|---|
 | 2 | -99.8 | -98.8 | -99.8 |
 | 3 | -54.4 | -56.0 | -51.9 |
-| 4 | -249.1 | -249.1 | -219.0 |
-| 5 | -258.3 | -240.1 | -223.6 |
-| 6 | -253.0 | -254.7 | -224.0 |
-| 7 | -249.2 | -254.2 | -223.6 |
+| 4 | -247.3 | -248.6 | -249.1 |
+| 5 | -245.4 | -242.4 | -246.8 |
+| 6 | -253.3 | -253.8 | -253.4 |
+| 7 | -253.6 | -268.0 | -257.0 |
 
 Third harmonic against the amplitude on Y at tt_1v80_27c:
 
@@ -70,11 +70,11 @@ Each of 1000 draws (seed 1) adds to the model's own offsets a normal draw of sta
 
 | Over the draws | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| X offset after, worst and rms (mV) | +0.538, 0.309 | +0.522, 0.302 | +0.550, 0.317 |
-| Y offset after, worst and rms (mV) | -0.699, 0.407 | +0.671, 0.391 | -0.725, 0.418 |
+| X offset after, worst and rms (mV) | +0.538, 0.309 | +0.522, 0.302 | +0.549, 0.317 |
+| Y offset after, worst and rms (mV) | -0.699, 0.406 | +0.671, 0.390 | -0.724, 0.418 |
 | Output offset after, worst and rms (mV) | +0.597, 0.350 | +0.537, 0.317 | +0.654, 0.377 |
-| Nonlinearity after, worst and 99th percentile (%FS) | 0.681, 0.651 | 0.772, 0.743 | 0.658, 0.636 |
-| Error against Rf/Rd*X*Y/Vref, worst and 99th percentile (%FS) | 3.442, 3.409 | 6.062, 6.028 | 1.631, 1.603 |
+| Nonlinearity after, worst and 99th percentile (%FS) | 0.667, 0.637 | 0.734, 0.708 | 0.671, 0.643 |
+| Error against Rf/Rd*X*Y/Vref, worst and 99th percentile (%FS) | 3.241, 3.208 | 5.808, 5.773 | 1.780, 1.751 |
 | Draws with a code at 0 or 63 | 0 | 0 | 0 |
 
 The output offset after calibration must stay within 1 % of full scale (4 mV). The search on the model has no comparator offset or noise, so these residuals are the trims' quantization and the model's own terms alone.

@@ -1,0 +1,305 @@
+# rank_product datasheet
+
+rank_product is a four-quadrant analog multiplier macro on SKY130 for the weight-times-activation
+path of an analog inference accelerator. It multiplies two differential voltages X and Y of
+±0.4 V around a 0.9 V common mode and gives
+
+    W = V(wp) − V(wn) = (Rf/Rd) · X · Y / Vref
+
+where Vref = V(refp) − V(refn) = 0.4 V is the bench's reference and Rf = Rd, so full scale is
+±0.4 V at the output. The core is a translinear loop of MOS devices in weak inversion: a
+diode-connected log pair predistorts X, and a Gilbert quad takes the Y currents. After reset the
+macro nulls its own X offset, then its Y offset, then its output offset, each by comparing the
+output in one input state and in the mirrored state through an offset-storing comparator, and it
+holds each result in a 6-bit trim DAC. It needs no setting-up procedure.
+
+## Block diagram
+
+```
+ xp,xn ─►[mux_x]─►[vi_x: boosted V-to-I + PMOS fold]══► I_T(1±x) ══►[logpair]──gp,gn──┐
+ refp,refn ─┬─────►[vi replica]─► rp ─►[bias: ×2/3 loop, start-up, bias_ok]─► tails   │
+            └─► mux_x, mux_y                 │ DC cancel, I_B, DAC gate line, vs       ▼
+ yp,yn ─►[mux_y]─►[vi Y]═══ tails I_T(1±y) ═══════════════════════════════════► [quad] ═(crossed)═►[tia]═► wp,wn
+                       [dac_x]►gp,gn      [dac_y]►quad sources       [dac_w]►tia inputs
+ wp,wn ─►[comp: swap → caps → 3-stage preamp (offset storage) → StrongARM → SR]─► cmp ─►[sar]
+                          [sar] ─► mux states, comparator phases, codes, half units, done, sat
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog and logic supply, one domain |
+| xp, xn | input | 0.7 to 1.1 V each | X, differential, ±0.4 V full scale around vcm |
+| yp, yn | input | 0.7 to 1.1 V each | Y, differential, ±0.4 V full scale around vcm |
+| refp, refn | input | 1.1 V and 0.7 V | reference Vref = 0.4 V; sets the bias and the scale factor |
+| vcm | input | 0.9 V | common-mode reference, gates only |
+| wp, wn | output | 0.7 to 1.1 V each | W, differential, ±0.4 V full scale around vcm; load 0.5 pF a side |
+| clk | input | logic, 10 MHz | calibration clock |
+| rst_n | input | logic, active low | asynchronous reset; its release starts a calibration |
+| done | output | logic | high once calibration has ended |
+| sat | output | logic | after done: a code ended at 0 or 63 |
+| code_x[5:0], code_y[5:0], code_w[5:0] | output | logic | the trim codes found, 32 at reset, 1 mV steps referred to X, Y and W |
+
+The codes read out the offsets found before calibration: an X offset of +n mV gives code_x of
+about 32 − n.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | 0 to 85 C |
+| Input common mode | 0.9 V (vcm) |
+| Input range, X and Y | ±0.4 V differential |
+| Reference | 0.4 V (refp − refn), 0.9 V common mode |
+| Clock | 10 MHz, from the bench |
+| Output load | 0.5 pF a side |
+
+## Operation
+
+The X converter (vi_x) is a degenerated pair with gm-boosted sense followers; its side currents
+I_T ± X/Rd are folded into the diode-connected log pair, which turns them into the voltage
+n·U_T·ln((1 + x)/(1 − x)) with x = X/(I_T·Rd). The Y converter steers I_T ± Y/Rd into the two pairs
+of the quad, and each pair repeats the log pair's current ratio. The quad's output currents differ
+by x·(I_A − I_B) = X·Y/(Rd·Vref), and the amplifier turns them into W through Rf. The replica
+converter, driven by Vref, closes a loop that sets I_T = 2·Vref/Rd, so the scale factor is a ratio
+of resistors (Rf/Rd) and of voltages, not of device parameters.
+
+Every trim DAC is a 6-bit binary-weighted PMOS current-steering array with a half-size unit.
+dac_x adds a differential current at the log-pair nodes, dac_y at the quad sources and dac_w at
+the amplifier inputs. Each step is worth 1 mV referred to its own input, so each range is
+±31.5 mV. The units mirror the replica's diode, so the range tracks Rd over the corners.
+
+### Calibration
+
+Reset, or bias_ok low in the bias block, puts every code at 32, the muxes in their normal state
+and done low. Two clocks after reset release (with bias_ok high), the logic trims X, then Y, then
+the output. Each trim searches its 6 bits MSB first, six clock cycles a bit, and compares the
+output in two input states whose difference is twice the offset being trimmed.
+
+| Trim | X input | Y input | State B | Difference A − B |
+|---|---|---|---|---|
+| X (dac_x) | zero | +ref | Y = −ref | 2 · X offset |
+| Y (dac_y) | +ref | zero | X = −ref | 2 · Y offset |
+| Output (dac_w) | zero | zero | comparator inputs swapped | 2 · W offset |
+
+| Clock edge of a bit | Action |
+|---|---|
+| rising, cycle 0 | previous bit's decision applied, this bit's trial set, state A, sample = 1 |
+| falling, cycle 2 | sample = 0: the comparator's capacitors hold state A |
+| rising, cycle 3 | state B |
+| rising, cycle 5 | latch = 1: the comparator decides |
+| falling, cycle 5 | the decision is registered |
+
+| Rising edges after reset release | Step |
+|---|---|
+| 1 to 2 | release synchronised (rst_n and bias_ok high) |
+| 3 to 4 | X trim state A, comparator powered, settling |
+| 5 to 40 | X bits 5 to 0 |
+| 41 to 42 | Y trim state A, settling |
+| 43 to 78 | Y bits |
+| 79 to 80 | output trim state A, settling |
+| 81 to 116 | W bits |
+| 117 | done; muxes normal, comparator off, codes held |
+
+Calibration takes 117 cycles (11.7 µs at 10 MHz) once bias_ok is high. In the cal bench, whose
+reset is released at the end of a 10 µs supply ramp, done rises 123 to 152 cycles after the
+release in CI's runs (121 to 153 at the crossings), because bias_ok is still low for the first of
+them. Each half unit is switched on
+when its own search ends, which centres the residual of the keep-or-clear search on zero. A low
+pulse on rst_n or bias_ok, however short, returns every output to its reset value at once, and
+the search starts again two clocks after both are high.
+
+## Results
+
+Every figure below comes from one run of CI on a clean clone of commit 1886269 (`.ci/run`, which
+runs `signoff run` on each configuration), transcribed from that run's spec/values.csv. Where a
+row asks for mismatch, the range over its 8 fixed-seed samples is given. "Transistors, extracted
+core" means the whole macro on transistors with the drawn core as its C-only extraction and every
+other block as its schematic (signoff prints these as "on the schematic", since only the core is
+drawn). The corner ss_1v62_0c_rclow is slow transistors at 1.62 V and 0 C with the kit's low
+resistors and capacitors. A noise figure is an estimate from .noise, because ngspice has no
+periodic noise analysis.
+
+| Figure | Row | Bench | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c | ss_1v62_0c_rclow | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| Calibrated product error against (Rf/Rd)·X·Y/Vref, 9 by 9 grid | function_tt | grid | ≤ 10 | %FS | 3.21 |  |  |  | transistors, extracted core |
+| The same, every corner | function | grid | ≤ 10 | %FS | 3.21 | 6.02 | 1.48 | 6.10 | transistors, extracted core |
+| X-to-W feedthrough at Y = 0, 1 MHz, searched codes, 8 samples | feedthrough | cal | ≤ -40 | dB | -78.2 to -56.9 | -74.7 to -52.5 | -77.6 to -54.3 |  | transistors, extracted core |
+| Output offset after calibration, 8 samples | offset | cal | ≤ 1 | %FS | 0.0013 to 0.146 | 0.011 to 0.068 | 0.019 to 0.165 |  | transistors, extracted core |
+| Reset release to done, 8 samples | cal_cycles | cal | ≤ 200 | cycles | 129 to 130 | 149 to 152 | 123 to 125 |  | transistors, extracted core |
+| Deviation from the best-fit k·X·Y, calibrated 9 by 9 grid | nonlinearity | grid | ≤ 1 | %FS | 0.469 | 0.640 | 0.422 | 0.828 | transistors, extracted core |
+| Product -3 dB bandwidth on Y, X = +0.4 V | bandwidth | ac | ≥ 10 | MHz | 19.8 | 15.9 | 24.8 | 28.4 | transistors, extracted core |
+| Scale-factor change from 27 C over 0 to 85 C | drift | drift | ≤ 3 | % | 2.51 | 2.55 | 2.83 | 2.35 | transistors, extracted core |
+| Supply current, calibrated, idle | supply | grid | ≤ 500 | uA | 351 |  |  |  | transistors, extracted core |
+| Amplifier differential phase margin | tia_dm_pm | loop | ≥ 60 | deg | 87.2 | 95.0 | 75.6 | 79.4 | transistors, extracted core |
+| Amplifier common-mode phase margin | tia_cm_pm | loop | ≥ 45 | deg | 80.8 | 84.0 | 75.3 | 77.7 | transistors, extracted core |
+| Bias settled after a 10 µs supply ramp | startup_time | startup | ≤ 10 | us | 4.90 | 6.71 | 4.93 | 6.48 | transistors, extracted core |
+| Bias current after the ramp | startup_bias | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.1 | 17.8 | transistors, extracted core |
+| Model against transistors, 9 by 9 DC grid | model_agreement | model | ≤ 1 | %FS | 0.058 | 0.111 | 0.029 | 0.125 | model and transistors (extracted core) |
+| HD3 on Y, X at full scale (stretch) | hd3 | model | ≤ -46 | dBc | -54.4 | -56.0 | -51.9 | -56.0 | model |
+| Search logic: failed cases of 3055 | logic_bench | logic | ≤ 0 | failures | 0 |  |  |  | RTL (Icarus) |
+| Search logic: unknown outputs after reset | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  | RTL (Icarus) |
+| Search logic: detailed-route violations | flow_route | flow | ≤ 0 | violations | 0 |  |  |  | routed layout (OpenROAD, OpenSTA) |
+| Search logic: worst setup slack, slow and fast, 5 % derate | flow_setup | flow | ≥ 0 | ns | 1.29 |  |  |  | routed layout (OpenROAD, OpenSTA) |
+| Search logic: worst hold slack, slow and fast, 5 % derate | flow_hold | flow | ≥ 0 | ns | 0.304 |  |  |  | routed layout (OpenROAD, OpenSTA) |
+| X offset before calibration, 8 samples | x_offset_before | cal | none | mV | -0.430 to 8.23 | -0.613 to 9.27 | -0.223 to 6.86 |  | transistors, extracted core |
+| Y offset before calibration, 8 samples | y_offset_before | cal | none | mV | -1.64 to 1.56 | -1.63 to 1.85 | -1.55 to 1.22 |  | transistors, extracted core |
+| Output offset before calibration, 8 samples | out_offset_before | cal | none | mV | -4.38 to 11.3 | -5.16 to 13.2 | -3.60 to 9.28 |  | transistors, extracted core |
+| X offset after calibration, 8 samples | x_offset_after | cal | none | mV | -0.281 to 0.654 | -0.801 to 0.615 | -0.390 to 0.612 |  | transistors, extracted core |
+| Y offset after calibration, 8 samples | y_offset_after | cal | none | mV | -0.528 to 0.548 | -0.382 to 0.934 | -0.187 to 0.756 |  | transistors, extracted core |
+| Comparator residual offset, 8 samples | comp_residual | comp | ≤ 0.25 | mV | 0.005 to 0.053 | 0.0073 to 0.080 | 0.005 to 0.081 |  | schematic |
+| Comparator resolve time, 8 samples | comp_resolve | comp | ≤ 30 | ns | 0.772 to 0.888 | 1.28 to 1.58 | 0.593 to 0.703 |  | schematic |
+| Comparator current when off, 8 samples | comp_off | comp | ≤ 100 | nA | 0.110 to 0.112 | 0.084 to 0.085 | 0.998 to 1.26 |  | schematic |
+| Comparator input load while sampling, 8 samples | comp_cin | comp | ≤ 100 | fF | 80.9 to 83.4 | 37.4 to 85.2 | 73.1 to 73.2 |  | schematic |
+| Comparator bandwidth at a decision, 8 samples | comp_bw | comp | ≤ 5.5 | MHz | 3.94 to 4.08 | 3.03 to 3.14 | 5.29 to 5.45 |  | schematic |
+| Comparator bandwidth of the held sample, 8 samples | comp_hold_bw | comp | ≤ 20 | MHz | 13.7 to 14.4 | 10.5 to 11.0 | 18.1 to 19.0 |  | schematic |
+| Comparator input noise, estimate from .noise | comp_noise | comp | none | uV | 133 to 136 | 141 to 145 | 168 to 171 |  | schematic |
+| Input mux on-resistance, 0.7 to 1.1 V | mux_ron | mux | ≤ 5 | kOhm | 0.782 | 1.87 | 0.380 | 1.87 | schematic |
+| Smallest DAC step, 8 samples | dac_monotonic | dac | ≥ 0.5 | LSB | 0.760 to 0.955 | 0.864 to 0.969 | 0.695 to 0.836 |  | schematic |
+| DAC half unit | dac_half_unit | dac | 0.4 to 0.6 | LSB | 0.492 | 0.475 | 0.504 | 0.475 | schematic |
+| Least saturation margin, full-scale inputs | vi_headroom | vi | ≥ 50 | mV | 143 | 122 | 119 | 96.0 | schematic of the core |
+| X converter linearity | vi_x_linearity | vi | ≤ 0.1 | %FS | 0.0058 | 0.015 | 0.063 | 0.024 | schematic of the core |
+| Y converter linearity | vi_y_linearity | vi | ≤ 0.2 | %FS | 0.339 | 0.317 | 0.395 | 0.311 | schematic of the core |
+| Sign of W at (+,+) and (+,−) | grid_sign | grid | ≥ 1 | flag | 1.00 | 1.00 | 1.00 | 1.00 | transistors, extracted core |
+| Bias current an .op finds at full supply | startup_op | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.1 | 17.8 | transistors, extracted core |
+| Calibrated grid nonlinearity, each of 8 samples | cal_grid_nonlinearity | cal | ≤ 1 | %FS | 0.450 to 1.45 | 0.547 to 1.48 | 0.433 to 1.11 |  | transistors, extracted core |
+| Calibrated grid product error, each of 8 samples | cal_grid_product_error | cal | ≤ 10 | %FS | 0.912 to 6.56 | 1.04 to 10.3 | 1.35 to 5.54 |  | transistors, extracted core |
+| Decision noise referred to X, estimate from .noise | cal_noise_x | calnoise | ≤ 0.25 | mV | 0.532 | 0.522 | 0.550 | 0.503 | transistors, extracted core |
+| Decision noise referred to Y, estimate from .noise | cal_noise_y | calnoise | ≤ 0.25 | mV | 0.460 | 0.444 | 0.485 | 0.431 | transistors, extracted core |
+| Decision noise referred to W, estimate from .noise | cal_noise_w | calnoise | ≤ 0.25 | mV | 0.452 | 0.433 | 0.481 | 0.424 | transistors, extracted core |
+| Difference between .op solutions from two starts | op_unique | op | ≤ 1 | mV | 0.00026 | 0.0041 | 0.0028 | 0.00066 | transistors, extracted core |
+| dac_x range referred to X | trim_range_x | model | ≥ 32 | mV | 34.2 | 33.1 | 35.0 | 32.2 | block runs, extracted core |
+| dac_y range referred to Y | trim_range_y | model | ≥ 32 | mV | 43.7 | 41.8 | 45.6 | 40.5 | block runs, extracted core |
+| dac_w range referred to W | trim_range_w | model | ≥ 32 | mV | 37.7 | 33.8 | 41.3 | 32.8 | block runs, extracted core |
+
+Six rows miss their limits. Each one stands in signoff/pending with three recorded attempts and
+its analysis (doc/design_review.rst).
+
+- The Y converter's linearity is 0.31 to 0.40 %FS against its 0.2 %FS budget share. A plain pair
+  in weak inversion sets its 1/gm share of Reff by U_T/Vref, whatever its size.
+- The calibrated grid under mismatch reaches 1.48 %FS of nonlinearity (6 of 24 samples over 1 %FS)
+  and 10.3 %FS of product error (1 of 24 over 10 %FS). Without mismatch, nonlinearity is 0.42 to
+  0.83 %FS. The mismatch terms are an x² term at Y = 0 and an x²·y term that no offset trim
+  removes, and the scale factor follows the bias loop's mirror mismatch.
+- Decision noise referred to the input is 0.42 to 0.55 mV rms against 0.25 mV. The calibrated
+  offsets after calibration stay within 0.93 mV at X and Y and 0.17 %FS at W.
+
+The drawn core on its own (signoff/core.toml, SIGNOFF PASS in the same run): DRC clean in Magic
+and in the kit's KLayout deck, LVS matched against cells/core.spice, area 30,064 µm², and the
+core's nonlinearity over a 5 by 5 grid with its bias 0.320 / 0.439 / 0.349 %FS at tt / ss / ff
+(limit 0.45), from its C-only extraction.
+
+The planted faults are caught in the same run: a mux slip fails mux_ron, a DAC slip (the MSB a copy
+of bit 4) fails trim_range_x, a logic slip fails logic_bench, and a layout slip in the core fails
+LVS.
+
+## Model
+
+model/rank_product.va is a Verilog-A model of the macro for system simulation, compiled by
+OpenVAF (`make model`). It reads the trim codes and half units as logic levels and gives
+
+    x = (X + x_offset + Dx)/Vref,   y = (Y_f + y_offset + Dy)/Vref
+    W = k·Vref·x·y·(1 + x3y·x² + xy3·y²) + Vref·(x2·x² + x3·x³) + w_offset + Dw
+
+where D = (code − code_zero + half/2)·lsb for each trim, Y_f is Y through the Y path's pole, and
+W passes through the output pole and a smooth clip at the amplifier's swing limits, centred on
+vcm + w_cm, through r_out a side. The model bench (benches/model.py, command bench `model`) takes
+every parameter from block runs at the corner it runs at: the front (muxes, drawn core, bias and
+DACs) with the amplifier's inputs held gives the core's DC transfer on the 9 by 9 grid, the DAC
+steps at codes 0 and 63 and the Y path's response; the amplifier with its loads gives the
+transimpedance, the swing, the output resistance and the output pole. It then runs the
+transistors (the analog top at code 32) and the model on the same grid.
+
+The parameters below were printed by the model bench in the runs of `make model-records`
+(`signoff sim signoff/rank_product.toml model --corner C --samples 0`, no mismatch, extracted
+core). k is the scale factor in units of (Rf/Rd)/Vref; the offsets are those at code_zero = 31.75
+(code 32 with the half unit off leaves a quarter step).
+
+| Parameter | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
+|---|---|---|---|
+| k | 1.0288 | 1.0482 | 0.9952 |
+| x_offset, y_offset, w_offset (mV) | 0.003, 0.008, 0.005 | 0.107, 0.145, 0.200 | −0.074, −0.094, −0.150 |
+| lsb of dac_x, dac_y, dac_w (mV) | 1.085, 1.389, 1.195 | 1.052, 1.326, 1.074 | 1.111, 1.449, 1.310 |
+| Trim ranges, ± (mV) | 34.2, 43.7, 37.7 | 33.2, 41.8, 33.8 | 35.0, 45.6, 41.3 |
+| x3y, xy3 (% of the product at full scale) | 0.710, −0.774 | 1.202, −0.648 | 0.154, −1.016 |
+| x2, x3 (% of Vref) | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
+| Transimpedance (kOhm) | 40.00 | 44.60 | 35.51 |
+| Y path pole, output pole (MHz) | 75.8, 21.1 | 320.8, 16.3 | 57.6, 28.2 |
+| Product bandwidth on Y, model (MHz) | 19.7 | 16.2 | 23.7 |
+| w_cm (mV) | 4.0 | 9.3 | −3.9 |
+| Swing limits (V) | 0.009 to 1.744 | 0.069 to 1.583 | 0.011 to 1.898 |
+| r_out (Ohm) | 0.98 | 1.27 | 0.88 |
+| Supply current (µA) | 351 | 310 | 397 |
+| Agreement with the transistors (%FS) | 0.058 | 0.111 | 0.029 |
+| HD3 on Y, X = +0.4 V, 1 MHz (dBc) | −54.4 | −56.0 | −51.9 |
+
+x2 and x3 come from the quad's pair mismatch, so they are zero without mismatch. Note that the
+Y path pole is fitted from the front's response at the amplifier's corner frequency, where it
+has little weight, so its value moves widely between corners while the product's bandwidth does
+not. The model's bandwidth on Y lies within 4 % of the ac bench's (19.8, 15.9 and 24.8 MHz).
+doc/model_records.md holds the model's long records: crossplots on a 10 mV step, a spectrum
+and the calibration over 1000 offset draws a corner.
+
+## Curves
+
+Each curve below is made by doc/datasheet_plots.py from the runs of `make datasheet-plots`
+(signoff sim, no mismatch, the core as its C-only extraction and every other block as its
+schematic).
+
+The calibrated product at tt_1v80_27c, W against X at five values of Y and W against Y at five
+values of X, from the 9 by 9 grid that the cal bench runs after calibrating:
+
+![crossplot](crossplot.png)
+
+The product's response on Y with X at +0.4 V and the reset codes, at the three corners (ac bench):
+
+![Y response](ac_y.png)
+
+A calibration at tt_1v80_27c: the codes and W against time from reset release (cal bench). W
+shows each bit's state A and state B; the spikes are the mux and comparator transitions.
+
+![calibration](calibration.png)
+
+The scale factor at 0, 27 and 85 C against its 27 C value, at the reset codes (drift bench):
+
+![scale factor against temperature](scale_temp.png)
+
+The drawn core (layout/core.tcl, rendered by layout/core_png.py): the log pair and quad in one
+isolated p-well over deep n-well, common-centroid with dummies; the Y and replica converter pairs
+common-centroid together; the X sense followers in four p-wells; the PMOS fold devices
+common-centroid; the three Rd resistors interdigitated with dummies.
+
+![core layout](core_layout.png)
+
+## Blocks
+
+| Block | File | Ports |
+|---|---|---|
+| V-to-I (Y, replica) | cells/vi.spice, vi | inp inn outp outn tailp tailn vdd vss |
+| V-to-I (X, gm-boosted) | cells/vi.spice, vi_x | inp inn outp outn tailp tailn ibp ibn vdd vss |
+| Log pair | cells/logpair.spice | gp gn vs |
+| Quad | cells/quad.spice | gp gn sa sb op on vb |
+| Core (drawn) | cells/core.spice | xp xn yp yn refp refn op on rp rn xtp xtn xbp xbn ytp ytn rtp rtn gp gn sa sb vs vdd vss |
+| Bias | cells/bias.spice | rp rn xtp xtn xbp xbn ytp ytn rtp rtn vs vcm dcp dcn rxp rxn itia icomp bias_ok vdd vss |
+| Amplifier | cells/tia.spice, tia | inp inn outp outn vcm ibn vdd vss |
+| Trim DAC | cells/dac.spice | b0 to b5, h, vg, outp outn vdd vss |
+| Comparator | cells/comp.spice | inp inn sample latch swap en ibn out vdd vss |
+| Input mux | cells/mux.spice | inp inn refp refn vcm s_norm s_zero s_pos s_neg outp outn vdd vss |
+| Search logic | rtl/sar.sv | clk rst_n bias_ok cmp → x_sel y_sel sample latch swap comp_en code_x code_y code_w half_x half_y half_w done sat |
+
+The bias block's outputs:
+
+| Port | Current or level |
+|---|---|
+| xtp, xtn | X converter tails, 4/3 I_T each |
+| xbp, xbn | X converter sense currents I_B = I_T/3, sourced |
+| ytp, ytn, rtp, rtn | Y converter and replica tails, I_T each |
+| dcp, dcn | DC-cancel sources into the amplifier inputs, 4/3 I_T each |
+| rxp, rxn | dac_x's common-mode return, I_T/20 each at the log-pair nodes |
+| itia | amplifier bias, 2/3 I_T |
+| icomp | comparator bias, I_T/3 |
+| vs | core common source, 45 mV below vcm |
+| rp | replica diode, also the DACs' gate line |
+| bias_ok | high once the replica's minus side carries more than I_T/4 |
