@@ -23,9 +23,10 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- input files
 
-def read_wrdata(path, ncols):
+def read_wrdata(path, ncols, ordered=True):
     """Read an ngspice wrdata file written with wr_singlescale: per row, the time
-    and then one value per vector. Returns (t, [v1, v2, ...])."""
+    and then one value per vector. Returns (t, [v1, v2, ...]). ordered=False
+    takes a scale that may restart (a nested .dc sweep)."""
     if not os.path.isfile(path):
         raise MeasureError(f"missing data file {path}")
     t, cols = [], [[] for _ in range(ncols)]
@@ -48,7 +49,7 @@ def read_wrdata(path, ncols):
     if len(t) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     for a, b in zip(t, t[1:]):
-        if b < a:
+        if ordered and b < a:
             raise MeasureError(f"{path}: time runs backwards")
     return t, cols
 

@@ -37,27 +37,10 @@ FAILED_RUN = ("simulation(s) aborted", "Error", "Fatal", "Timestep too small",
 
 def read_table(path, ncols, nrows=None):
     """Rows of a wrdata file written with wr_singlescale: the scale, then ncols values."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"missing data file {path}")
-    rows = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                nums = [float(x) for x in fields]
-            except ValueError:
-                raise MeasureError(f"{path}:{n}: unparsed line {line.strip()!r}")
-            if len(nums) != ncols + 1:
-                raise MeasureError(f"{path}:{n}: {len(nums)} columns, expected {ncols + 1}")
-            if any(math.isnan(x) or math.isinf(x) for x in nums):
-                raise MeasureError(f"{path}:{n}: not a number")
-            rows.append(nums)
+    scale, cols = measure.read_wrdata(path, ncols, ordered=False)
+    rows = [[x] + [c[k] for c in cols] for k, x in enumerate(scale)]
     if nrows is not None and len(rows) != nrows:
         raise MeasureError(f"{path}: {len(rows)} rows, expected {nrows}")
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
     return rows
 
 

@@ -5,9 +5,11 @@
 * diode of the dac's own would take microseconds to charge the units' gates.
 * unit: two wu/17.6 pfet_01v8_lvt in series at mp0's density; wu = 0.84 gives about
 * 25 nA (1 mV at X, 1.3 mV at Y), wu = 0.48 about 14 nA (1.07 mV at W at ss, where
-* Rf/Reff is least). 30 um2 a unit: sigma(I)/I about 2 %.
+* Rf/Reff is least). 30 um2 a unit at wu = 0.84: sigma(I)/I about 2 %.
 * bit k is 2^k fingers of the unit (nf = 2^k), so the ratios are exact by construction.
 * code c sends c units to outp and 63 - c to outn; the common mode is always 63.5 units.
+* switches: pfet_01v8_lvt 0.55/0.35, a few mV of drop at these currents; two kit
+* inverters give each bit its complement (outp switch) and true level (outn switch)
 * bit 0: 1 unit
 xmsa0 sa0 vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wu*1} l=17.6 nf=1 ad={0.29*wu*1} as={0.29*wu*1} pd={1*(wu+0.58)} ps={1*(wu+0.58)}
 xmsb0 s0 vg sa0 vdd sky130_fd_pr__pfet_01v8_lvt w={wu*1} l=17.6 nf=1 ad={0.29*wu*1} as={0.29*wu*1} pd={1*(wu+0.58)} ps={1*(wu+0.58)}

@@ -3,6 +3,7 @@
 python doc/datasheet_plots.py RUNS OUTDIR writes crossplot.png, ac_y.png, calibration.png and
 scale_temp.png into OUTDIR. Every curve comes from a transistor-level run with the extracted core.
 """
+import math
 import os
 import sys
 
@@ -18,6 +19,12 @@ import measure  # noqa: E402
 CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_85c")
 FIVE = (-0.4, -0.2, 0.0, 0.2, 0.4)
 SIZE = (5.2, 3.4)
+
+
+def save(fig, png):
+    fig.tight_layout()
+    fig.savefig(png, dpi=100)
+    plt.close(fig)
 
 
 def run_dir(runs, bench, corner):
@@ -57,16 +64,14 @@ def crossplot(runs, png):
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7)
     fig.suptitle("Calibrated product, tt_1v80_27c, extracted core", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png, dpi=100)
-    plt.close(fig)
+    save(fig, png)
 
 
 def ac_response(runs, png):
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         t, (g,) = measure.read_wrdata(os.path.join(run_dir(runs, "ac", corner), "ac_y.txt"), 1)
-        ax.semilogx(t, [20 * measure.math.log10(v / g[0]) for v in g], label=corner)
+        ax.semilogx(t, [20 * math.log10(v / g[0]) for v in g], label=corner)
     ax.axhline(-3, color="grey", lw=0.5)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("W / Y, relative to DC (dB)")
@@ -74,9 +79,7 @@ def ac_response(runs, png):
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     ax.set_title("Y to W at X = +0.4 V, reset codes, extracted core", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png, dpi=100)
-    plt.close(fig)
+    save(fig, png)
 
 
 def calibration(runs, png):
@@ -98,9 +101,7 @@ def calibration(runs, png):
     for ax in (top, bottom):
         ax.grid(True, lw=0.3)
     top.set_title("Calibration, tt_1v80_27c, no mismatch, extracted core", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png, dpi=100)
-    plt.close(fig)
+    save(fig, png)
 
 
 def scale_temperature(runs, png):
@@ -119,9 +120,7 @@ def scale_temperature(runs, png):
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     ax.set_title("Scale factor, reset codes, extracted core", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png, dpi=100)
-    plt.close(fig)
+    save(fig, png)
 
 
 def main(argv):

@@ -265,3 +265,29 @@ def test_compiled_model_follows_its_equation(tmp_path):
     ac = model.read_table(str(tmp_path / "model_ac.txt"), 1)
     bw = model.corner_frequency([r[0] for r in ac], [r[1] for r in ac])
     assert 15e6 < bw < 20e6
+
+
+def top_devices(text, names):
+    """Instance name -> its last field (a size or value) for the lines that start with a name."""
+    out = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in names:
+            out[fields[0]] = fields[-1]
+    return out
+
+
+def test_decks_copy_the_analog_tops_sizes():
+    # the model bench wires the front and the amplifier from the leaves; its DAC
+    # widths and wire loads must stay those of cells/rank_product.spice
+    names = {"xdac_x", "xdac_y", "xdac_w", "cw_mxp", "cw_mxn", "cw_myp", "cw_myn",
+             "cw_tip", "cw_tin", "cw_wp", "cw_wn"}
+    top = top_devices(open(os.path.join(ROOT, "cells", "rank_product.spice")).read(), names)
+    decks = model.front_deck("h", "n", 1.8, 1.1, 0.6, full=True)
+    decks += model.tia_deck("h", "n", {"itp": 1e-5, "itn": 1e-5, "iit": 1e-5, "iic": 5e-6,
+                                       "cin": 1e-13})
+    bench = top_devices(decks, names)
+    assert set(top) == names
+    for name in names & set(bench):
+        assert bench[name] == top[name], name
+    assert {"xdac_x", "xdac_y", "xdac_w", "cw_mxp"} <= set(bench)
