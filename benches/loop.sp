@@ -37,7 +37,7 @@ clwn wn 0 0.5p
 xfront vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
 + xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw
-+ tip tin itia rank_product_front
++ tip tin itia wp wn rank_product_front
 xrl vdd xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw reset_logic
 * The cell tia itself, stand-alone on a supply of its own (vtia) with the DC

@@ -20,16 +20,20 @@
 * Y up), dac_w into the amplifier inputs (outp -> tia inp raises W).
 *
 * Estimated wire loads (top-level routing, about 0.2 fF/um): 20 fF on the mux
-* outputs and the trim nets, 30 fF on each amplifier input, 50 fF on wp and wn
-* (the macro's 0.5 pF load a side is the bench's).
+* outputs and on the trim nets between the drawn core and the DACs (gp, gn, sa,
+* sb), 30 fF on each amplifier input, 50 fF on wp and wn (the macro's 0.5 pF load
+* a side is the bench's).
 
 * The top is two subcircuits: rank_product_front holds everything but the output
-* amplifier, and rank_product adds it. The loop bench breaks the amplifier's loop
-* at its outputs with everything else in place by using the front alone.
+* amplifier, and rank_product adds it and ties the comparator's inputs (cmpp, cmpn)
+* to wp and wn. The loop bench breaks the amplifier's loop at its outputs with
+* everything else in place by using the front alone; the cal and grid benches put
+* their seeded decision noise between wp, wn and cmpp, cmpn.
 
 .subckt rank_product_front vdd vss xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok 
 + l_xs0 l_xs1 l_xs2 l_xs3 l_ys0 l_ys1 l_ys2 l_ys3 l_sample l_latch l_swap l_comp_en 
 + l_cx0 l_cx1 l_cx2 l_cx3 l_cx4 l_cx5 l_cy0 l_cy1 l_cy2 l_cy3 l_cy4 l_cy5 l_cw0 l_cw1 l_cw2 l_cw3 l_cw4 l_cw5 l_hx l_hy l_hw tip tin itia
++ cmpp cmpn
 * ---- kit buffers between the logic and the analog blocks ----
 * sky130_fd_sc_hd__buf_1 on the comparator's controls and on the signals to and
 * from the logic; the muxes and DACs take the logic's selects and codes into kit
@@ -58,10 +62,14 @@ xdac_y l_cy0 l_cy1 l_cy2 l_cy3 l_cy4 l_cy5 l_hy rp sb sa vdd vss dac wu=0.84
 xdac_w l_cw0 l_cw1 l_cw2 l_cw3 l_cw4 l_cw5 l_hw rp tip tin vdd vss dac wu=0.48
 * the output amplifier (tia) joins at tip, tin (its inputs), wp, wn (its outputs) and itia
 * ---- calibration comparator ----
-xcomp wp wn sample latch swap comp_en icomp cmp vdd vss comp
+xcomp cmpp cmpn sample latch swap comp_en icomp cmp vdd vss comp
 * ---- estimated wire loads ----
 cw_mxp mxp vss 20f
 cw_mxn mxn vss 20f
+cw_gp gp vss 20f
+cw_gn gn vss 20f
+cw_sa sa vss 20f
+cw_sb sb vss 20f
 cw_myp myp vss 20f
 cw_myn myn vss 20f
 cw_tip tip vss 30f
@@ -76,7 +84,7 @@ cw_wn wn vss 50f
 xfront vdd vss xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
 + l_xs0 l_xs1 l_xs2 l_xs3 l_ys0 l_ys1 l_ys2 l_ys3 l_sample l_latch l_swap l_comp_en
 + l_cx0 l_cx1 l_cx2 l_cx3 l_cx4 l_cx5 l_cy0 l_cy1 l_cy2 l_cy3 l_cy4 l_cy5 l_cw0 l_cw1
-+ l_cw2 l_cw3 l_cw4 l_cw5 l_hx l_hy l_hw tip tin itia rank_product_front
++ l_cw2 l_cw3 l_cw4 l_cw5 l_hx l_hy l_hw tip tin itia wp wn rank_product_front
 * the output amplifier; the quad outputs reach it crossed: tip collects quad on,
 * DC cancel dcp and dac_w outp; tin collects quad op, dcn and dac_w outn
 xtia tip tin wp wn vcm itia vdd vss tia
