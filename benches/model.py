@@ -324,6 +324,10 @@ cw_mxp mxp 0 20f
 cw_mxn mxn 0 20f
 cw_myp myp 0 20f
 cw_myn myn 0 20f
+cw_gp gp 0 20f
+cw_gn gn 0 20f
+cw_sa sa 0 20f
+cw_sb sb 0 20f
 .nodeset v(rp)={{vdd - 0.8}} v(xbias.vbn)=0.64 v(vs)=0.83 v(sa)=0.85 v(sb)=0.85
 * the grid's currents differ by nA out of uA
 .option reltol=1e-5

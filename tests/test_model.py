@@ -281,7 +281,7 @@ def test_decks_copy_the_analog_tops_sizes():
     # the model bench wires the front and the amplifier from the leaves; its DAC
     # widths and wire loads must stay those of cells/rank_product.spice
     names = {"xdac_x", "xdac_y", "xdac_w", "cw_mxp", "cw_mxn", "cw_myp", "cw_myn",
-             "cw_tip", "cw_tin", "cw_wp", "cw_wn"}
+             "cw_gp", "cw_gn", "cw_sa", "cw_sb", "cw_tip", "cw_tin", "cw_wp", "cw_wn"}
     top = top_devices(open(os.path.join(ROOT, "cells", "rank_product.spice")).read(), names)
     decks = model.front_deck("h", "n", 1.8, 1.1, 0.6, full=True)
     decks += model.tia_deck("h", "n", {"itp": 1e-5, "itn": 1e-5, "iit": 1e-5, "iic": 5e-6,
