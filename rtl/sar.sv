@@ -1,10 +1,13 @@
 `timescale 1ns / 1ns
 module sar #(
-    // decision table {W, Y, X}: a trial bit is kept when cmp equals its trim's entry. cmp = 1
-    // reads a negative offset in the state pair, and every DAC raises its offset with its code.
-    parameter logic [2:0]  POLARITY     = 3'b111,
-    // more settling in each state on bits 1 and 0
-    parameter int unsigned EXTRA_SETTLE = 0
+    // decision table {W, Y, X}: a decision raises its trim's correction when cmp equals the
+    // trim's entry. cmp = 1 reads a negative offset in the state pair, and every DAC raises its
+    // offset with its code.
+    parameter logic [2:0]  POLARITY      = 3'b111,
+    // cycles in each state of a decision: the coarse steps, and the fine steps of the X and Y
+    // trims, whose decisions set the final codes
+    parameter int unsigned COARSE_CYCLES = 2,
+    parameter int unsigned FINE_CYCLES   = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -32,10 +35,8 @@ module sar #(
   localparam logic POL_W = POLARITY[2];
 
   localparam int unsigned SETTLE_CYCLES = 2;
-  localparam int unsigned BIT_CYCLES    = 6;
-  localparam int unsigned BIT_CYCLES_MAX = BIT_CYCLES + 2 * EXTRA_SETTLE;
-  localparam int unsigned CNT_MAX = (BIT_CYCLES_MAX > SETTLE_CYCLES) ? BIT_CYCLES_MAX : SETTLE_CYCLES;
-  localparam int unsigned CNT_W = $clog2(CNT_MAX);
+  localparam int unsigned STATE_MAX = (FINE_CYCLES > COARSE_CYCLES) ? FINE_CYCLES : COARSE_CYCLES;
+  localparam int unsigned CNT_W = $clog2(2 * STATE_MAX + SETTLE_CYCLES);
 
   // one-hot mux selects
   localparam logic [3:0] SEL_NORM = 4'b0001;
@@ -43,22 +44,39 @@ module sar #(
   localparam logic [3:0] SEL_POS  = 4'b0100;
   localparam logic [3:0] SEL_NEG  = 4'b1000;
 
-  localparam logic [5:0] CODE_RESET = 6'b100000;
-
   localparam logic [1:0] TRIM_X = 2'd0;
   localparam logic [1:0] TRIM_Y = 2'd1;
   localparam logic [1:0] TRIM_W = 2'd2;
 
+  // The correction is held in half-LSB units: code = corr[6:1], half unit = corr[0].
+  // X and Y: five binary steps, a redundant 1 LSB step, then eight half-LSB tracking steps
+  // whose corrections are averaged, so that no single noisy decision sets the code.
+  // W: six binary steps down to half an LSB (its row allows 4 mV).
+  localparam logic [6:0] CORR_RESET = 7'd64;
+  localparam logic [3:0] LAST_XY    = 4'd13;
+  localparam logic [3:0] LAST_W     = 4'd5;
+  localparam logic [3:0] FIRST_AVG  = 4'd6;
+
   typedef enum logic [1:0] {
     IDLE,
     SETTLE,
-    BITS,
+    DECIDE,
     DONE
   } phase_t;
 
-  // cycles in state A, as many in state B
-  function automatic logic [CNT_W-1:0] a_cycles(input logic [2:0] b);
-    return (b < 3'd2) ? CNT_W'(BIT_CYCLES / 2 + EXTRA_SETTLE) : CNT_W'(BIT_CYCLES / 2);
+  function automatic logic [6:0] step_of(input logic [1:0] t, input logic [3:0] k);
+    if (k < 4'd5)      return 7'd32 >> k;
+    if (k == 4'd5)     return (t == TRIM_W) ? 7'd1 : 7'd2;
+    return 7'd1;
+  endfunction
+
+  function automatic logic [3:0] last_of(input logic [1:0] t);
+    return (t == TRIM_W) ? LAST_W : LAST_XY;
+  endfunction
+
+  // cycles in state A of decision k, as many in state B
+  function automatic logic [CNT_W-1:0] state_cycles(input logic [1:0] t, input logic [3:0] k);
+    return (t != TRIM_W && k >= 4'd5) ? CNT_W'(FINE_CYCLES) : CNT_W'(COARSE_CYCLES);
   endfunction
 
   function automatic logic polarity(input logic [1:0] t);
@@ -69,8 +87,13 @@ module sar #(
     endcase
   endfunction
 
-  function automatic logic railed(input logic [5:0] c);
-    return (c == 6'd0) || (c == 6'd63);
+  function automatic logic [6:0] moved(input logic [6:0] c, input logic up, input logic [6:0] s);
+    if (up) return (c > 7'd127 - s) ? 7'd127 : c + s;
+    return (c < s) ? 7'd0 : c - s;
+  endfunction
+
+  function automatic logic railed(input logic [6:0] c);
+    return (c <= 7'd1) || (c >= 7'd126);
   endfunction
 
   // reset asserted at once, released after two clocks
@@ -90,30 +113,45 @@ module sar #(
   // search state
   phase_t           phase, phase_d;
   logic [1:0]       trim, trim_d;
-  logic [2:0]       bitn, bitn_d;
+  logic [3:0]       k, k_d;
   logic [CNT_W-1:0] cnt, cnt_d;
-  logic [5:0]       code_x_d, code_y_d, code_w_d;
-  logic             half_x_d, half_y_d, half_w_d;
+  logic [6:0]       corr_x, corr_y, corr_w;
+  logic [6:0]       corr_x_d, corr_y_d, corr_w_d;
+  logic [9:0]       acc, acc_d;
   logic             sat_d;
   logic             dec;
 
-  logic             keep;
-  logic             bit_end;
+  logic [6:0]       corr, corr_next, result;
+  logic             up;
+  logic             decision_end;
 
-  assign keep    = (dec == polarity(trim));
-  assign bit_end = (cnt == a_cycles(bitn) + a_cycles(bitn) - 1'b1);
+  always_comb begin
+    case (trim)
+      TRIM_X:  corr = corr_x;
+      TRIM_Y:  corr = corr_y;
+      default: corr = corr_w;
+    endcase
+  end
+
+  assign up           = (dec == polarity(trim));
+  assign corr_next    = moved(corr, up, step_of(trim, k));
+  assign decision_end = (cnt == 2 * state_cycles(trim, k) - 1'b1);
+
+  // the trim's last decision ends with the tracking average, rounded (W ends on its last step)
+  always_comb begin
+    if (k == last_of(trim) && trim != TRIM_W) result = 7'((acc + 10'(corr_next) + 10'd4) >> 3);
+    else                                      result = corr_next;
+  end
 
   always_comb begin
     phase_d  = phase;
     trim_d   = trim;
-    bitn_d   = bitn;
+    k_d      = k;
     cnt_d    = cnt + 1'b1;
-    code_x_d = code_x;
-    code_y_d = code_y;
-    code_w_d = code_w;
-    half_x_d = half_x;
-    half_y_d = half_y;
-    half_w_d = half_w;
+    corr_x_d = corr_x;
+    corr_y_d = corr_y;
+    corr_w_d = corr_w;
+    acc_d    = acc;
     sat_d    = sat;
     case (phase)
       IDLE: begin
@@ -123,40 +161,31 @@ module sar #(
       end
       SETTLE: begin
         if (cnt == CNT_W'(SETTLE_CYCLES - 1)) begin
-          phase_d = BITS;
-          bitn_d  = 3'd5;
+          phase_d = DECIDE;
+          k_d     = '0;
+          acc_d   = '0;
           cnt_d   = '0;
         end
       end
-      BITS: begin
-        if (bit_end) begin
+      DECIDE: begin
+        if (decision_end) begin
           cnt_d = '0;
-          // decision, then the next trial bit
+          k_d   = k + 1'b1;
+          if (k >= FIRST_AVG) acc_d = acc + 10'(corr_next);
           case (trim)
-            TRIM_X: begin
-              code_x_d[bitn] = keep;
-              if (bitn != 3'd0) code_x_d[bitn-1'b1] = 1'b1;
-              else              half_x_d = 1'b1;
-            end
-            TRIM_Y: begin
-              code_y_d[bitn] = keep;
-              if (bitn != 3'd0) code_y_d[bitn-1'b1] = 1'b1;
-              else              half_y_d = 1'b1;
-            end
-            default: begin
-              code_w_d[bitn] = keep;
-              if (bitn != 3'd0) code_w_d[bitn-1'b1] = 1'b1;
-              else              half_w_d = 1'b1;
-            end
+            TRIM_X:  corr_x_d = result;
+            TRIM_Y:  corr_y_d = result;
+            default: corr_w_d = result;
           endcase
-          if (bitn != 3'd0) begin
-            bitn_d = bitn - 1'b1;
-          end else if (trim == TRIM_W) begin
-            phase_d = DONE;
-            sat_d   = railed(code_x_d) | railed(code_y_d) | railed(code_w_d);
-          end else begin
-            phase_d = SETTLE;
-            trim_d  = trim + 1'b1;
+
+          if (k == last_of(trim)) begin
+            if (trim == TRIM_W) begin
+              phase_d = DONE;
+              sat_d   = railed(corr_x) | railed(corr_y) | railed(result);
+            end else begin
+              phase_d = SETTLE;
+              trim_d  = trim + 1'b1;
+            end
           end
         end
       end
@@ -170,6 +199,7 @@ module sar #(
   logic [3:0] x_sel_d, y_sel_d;
   logic       sample_rise_d, latch_d, swap_d, comp_en_d, done_d;
   logic       in_b_d;
+  logic [CNT_W-1:0] half_d;
 
   always_comb begin
     x_sel_d       = SEL_NORM;
@@ -179,9 +209,10 @@ module sar #(
     swap_d        = 1'b0;
     comp_en_d     = 1'b0;
     done_d        = 1'b0;
-    in_b_d        = (phase_d == BITS) && (cnt_d >= a_cycles(bitn_d));
+    half_d        = state_cycles(trim_d, k_d);
+    in_b_d        = (phase_d == DECIDE) && (cnt_d >= half_d);
     case (phase_d)
-      SETTLE, BITS: begin
+      SETTLE, DECIDE: begin
         comp_en_d = 1'b1;
         // state pairs A and B
         case (trim_d)
@@ -199,9 +230,9 @@ module sar #(
             swap_d  = in_b_d;
           end
         endcase
-        if (phase_d == BITS) begin
+        if (phase_d == DECIDE) begin
           sample_rise_d = !in_b_d;
-          latch_d       = (cnt_d == a_cycles(bitn_d) + a_cycles(bitn_d) - 1'b1);
+          latch_d       = (cnt_d == half_d + half_d - 1'b1);
         end
       end
       DONE: done_d = 1'b1;
@@ -218,14 +249,12 @@ module sar #(
     if (!run_n) begin
       phase       <= IDLE;
       trim        <= TRIM_X;
-      bitn        <= 3'd5;
+      k           <= '0;
       cnt         <= '0;
-      code_x      <= CODE_RESET;
-      code_y      <= CODE_RESET;
-      code_w      <= CODE_RESET;
-      half_x      <= 1'b0;
-      half_y      <= 1'b0;
-      half_w      <= 1'b0;
+      corr_x      <= CORR_RESET;
+      corr_y      <= CORR_RESET;
+      corr_w      <= CORR_RESET;
+      acc         <= '0;
       sat         <= 1'b0;
       x_sel       <= SEL_NORM;
       y_sel       <= SEL_NORM;
@@ -237,14 +266,12 @@ module sar #(
     end else begin
       phase       <= phase_d;
       trim        <= trim_d;
-      bitn        <= bitn_d;
+      k           <= k_d;
       cnt         <= cnt_d;
-      code_x      <= code_x_d;
-      code_y      <= code_y_d;
-      code_w      <= code_w_d;
-      half_x      <= half_x_d;
-      half_y      <= half_y_d;
-      half_w      <= half_w_d;
+      corr_x      <= corr_x_d;
+      corr_y      <= corr_y_d;
+      corr_w      <= corr_w_d;
+      acc         <= acc_d;
       sat         <= sat_d;
       x_sel       <= x_sel_d;
       y_sel       <= y_sel_d;
@@ -261,11 +288,18 @@ module sar #(
       sample_keep <= 1'b1;
       dec         <= 1'b0;
     end else begin
-      sample_keep <= !((phase == BITS) && (cnt == a_cycles(bitn) - 1'b1));
+      sample_keep <= !((phase == DECIDE) && (cnt == state_cycles(trim, k) - 1'b1));
       if (latch) dec <= cmp;
     end
   end
 
   assign sample = sample_rise & sample_keep;
+
+  assign code_x = corr_x[6:1];
+  assign code_y = corr_y[6:1];
+  assign code_w = corr_w[6:1];
+  assign half_x = corr_x[0];
+  assign half_y = corr_y[0];
+  assign half_w = corr_w[0];
 
 endmodule

@@ -31,9 +31,9 @@ module sar_tb;
   sar_env #(.NAME("flip_cmp"), .PLAN(2), .POLARITY(3'b000), .CMP_INV(1'b1))
       e_flip_cmp (.finished(finished[6]));
 
-  // extra settling on bits 1 and 0
-  sar_env #(.NAME("extra1"), .PLAN(2), .EXTRA_SETTLE(1)) e_extra1 (.finished(finished[7]));
-  sar_env #(.NAME("extra2"), .PLAN(2), .EXTRA_SETTLE(2), .CMP_NOISE(0.5e-3), .SEED(37))
+  // longer states on the fine steps, without and with decision noise
+  sar_env #(.NAME("fine3"), .PLAN(2), .FINE_CYCLES(3)) e_extra1 (.finished(finished[7]));
+  sar_env #(.NAME("fine3_noisy"), .PLAN(2), .FINE_CYCLES(3), .CMP_NOISE(0.5e-3), .SEED(37))
       e_extra2 (.finished(finished[8]));
 
   // the X entry flipped alone must spoil the X search and nothing else
@@ -83,7 +83,8 @@ module sar_env #(
     parameter int          PLAN           = 0,
     parameter bit          OWN_PARAMETERS = 1'b0,
     parameter logic [2:0]  POLARITY       = 3'b111,
-    parameter int unsigned EXTRA_SETTLE   = 0,
+    parameter int unsigned COARSE_CYCLES  = 2,
+    parameter int unsigned FINE_CYCLES    = 2,
     parameter real         K              = 1.0,
     parameter real         X_LSB          = 1.0e-3,
     parameter real         Y_LSB          = 1.0e-3,
@@ -105,10 +106,18 @@ module sar_env #(
   localparam real VREF       = 0.4;
   localparam real PIN_X      = 0.123;
   localparam real PIN_Y      = -0.211;
-  localparam real SETTLE_MIN = 199.0;
+  // a state stands this long before sample falls (A) or latch rises (B)
+  localparam real A_COARSE   = (COARSE_CYCLES - 0.5) * 100.0 - 1.0;
+  localparam real B_COARSE   = (COARSE_CYCLES - 1.0) * 100.0 - 1.0;
+  localparam real A_FINE     = (FINE_CYCLES - 0.5) * 100.0 - 1.0;
+  localparam real B_FINE     = (FINE_CYCLES - 1.0) * 100.0 - 1.0;
   localparam real T_CLK      = 100.0;
   localparam int  BUDGET     = 200;
-  localparam int  EXPECTED   = 2 + 3 * (2 + 6 * 6 + 2 * 2 * EXTRA_SETTLE) + 1;
+  // X and Y: 5 coarse and 9 fine decisions; W: 6 coarse; each trim starts with 2 settling cycles
+  localparam int  DECISIONS_XY = 14;
+  localparam int  DECISIONS_W  = 6;
+  localparam int  EXPECTED   = 2 + 1 + 2 * (2 + 5 * 2 * COARSE_CYCLES + 9 * 2 * FINE_CYCLES)
+                               + 2 + 6 * 2 * COARSE_CYCLES;
   localparam int  MAX_MSG    = 20;
 
   integer fails = 0, reset_unknowns = 0, cases = 0, misses = 0, msgs = 0, unknown_msgs = 0;
@@ -150,7 +159,7 @@ module sar_env #(
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end else begin : g_dut
-    sar #(.POLARITY(POLARITY), .EXTRA_SETTLE(EXTRA_SETTLE)) dut (
+    sar #(.POLARITY(POLARITY), .COARSE_CYCLES(COARSE_CYCLES), .FINE_CYCLES(FINE_CYCLES)) dut (
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end
@@ -206,6 +215,9 @@ module sar_env #(
   always @(negedge sample) held = seen_now();
 
   initial cmp = 1'bx;
+  // the decision the logic latched, by trim
+  logic   last_out [3];
+
   always @(posedge latch) begin : comparator
     real e;
     int s;
@@ -214,7 +226,10 @@ module sar_env #(
     s = state_of(x_sel, y_sel, swap);
     if (s >= 0 && (e < 0.0 ? -e : e) > worst_error[s / 2]) worst_error[s / 2] = (e < 0.0 ? -e : e);
     out = ((held - seen_now() + e) < 0.0) ^ CMP_INV;
-    #5 if (latch) cmp = out;
+    #5 if (latch) begin
+      cmp = out;
+      if (s >= 0) last_out[s / 2] = out;
+    end
   end
   always @(negedge latch) cmp = 1'bx;
 
@@ -223,12 +238,29 @@ module sar_env #(
   always @(x_sel or y_sel or swap) t_mux = $realtime;
   always @(code_x or code_y or code_w or half_x or half_y or half_w) t_code = $realtime;
 
-  function automatic logic [5:0] code_of(input int t);
+  // a trim's correction in half-LSB units: {code, half unit}
+  function automatic logic [6:0] corr_of(input int t);
     case (t)
-      0: return code_x;
-      1: return code_y;
-      default: return code_w;
+      0: return {code_x, half_x};
+      1: return {code_y, half_y};
+      default: return {code_w, half_w};
     endcase
+  endfunction
+
+  // the search's steps in half-LSB units: binary to 1 LSB, then X and Y repeat 1 LSB and track
+  // in half LSBs, W ends with half an LSB
+  function automatic int step_of(input int t, input int k);
+    if (k < 5) return 32 >> k;
+    if (k == 5) return (t == 2) ? 1 : 2;
+    return 1;
+  endfunction
+
+  function automatic int last_decisions(input int t);
+    return (t == 2) ? DECISIONS_W : DECISIONS_XY;
+  endfunction
+
+  function automatic bit is_fine(input int t, input int k);
+    return t != 2 && k >= 5;
   endfunction
 
   bit          checking = 0;
@@ -237,20 +269,23 @@ module sar_env #(
   logic [2:0]  halves_a;
   int          decisions [3];
   int          last_trim = -1;
+  logic [6:0]  last_corr [3];
   // trims as each trim's first decision saw them, in LSB
   real         seen_tx [3], seen_ty [3], seen_tw [3];
   logic [20:0] seen_state [3];
 
   always @(negedge sample) if (checking) begin : at_sample_fall
     int s, t;
+    real need;
     s = state_of(x_sel, y_sel, swap);
     t = (s < 0) ? -1 : s / 2;
     if (s < 0 || s % 2 == 1)
       fail($sformatf("sample fell outside a state A (x_sel %b y_sel %b swap %b)", x_sel, y_sel, swap));
     if (!comp_en) fail("sample fell with comp_en low");
-    if ($realtime - t_mux < SETTLE_MIN)
+    need = (t >= 0 && is_fine(t, decisions[t])) ? A_FINE : A_COARSE;
+    if ($realtime - t_mux < need)
       fail($sformatf("state A stood %0.0f ns before sample fell", $realtime - t_mux));
-    if ($realtime - t_code < SETTLE_MIN)
+    if ($realtime - t_code < need)
       fail($sformatf("codes stood %0.0f ns before sample fell", $realtime - t_code));
     trim_a   = t;
     codes_a  = {code_w, code_y, code_x};
@@ -258,8 +293,9 @@ module sar_env #(
   end
 
   always @(posedge latch) if (checking) begin : at_latch_rise
-    int s, t, k;
-    logic [5:0] c;
+    int s, t, k, expect_corr;
+    real need;
+    logic [6:0] c;
     logic [20:0] others;
     s = state_of(x_sel, y_sel, swap);
     t = (s < 0) ? -1 : s / 2;
@@ -268,7 +304,8 @@ module sar_env #(
                      x_sel, y_sel, swap));
     if (sample) fail("latch rose while sampling");
     if (!comp_en) fail("latch rose with comp_en low");
-    if ($realtime - t_mux < SETTLE_MIN)
+    need = (t >= 0 && is_fine(t, decisions[t])) ? B_FINE : B_COARSE;
+    if ($realtime - t_mux < need)
       fail($sformatf("state B stood %0.0f ns before latch rose", $realtime - t_mux));
     if ({code_w, code_y, code_x} !== codes_a || {half_w, half_y, half_x} !== halves_a)
       fail("codes changed between sample and latch");
@@ -276,20 +313,28 @@ module sar_env #(
       if (t < last_trim) fail($sformatf("trim %0d searched after trim %0d", t, last_trim));
       last_trim = t;
 
-      // MSB first: decision k tests bit 5 - k with every lower bit clear
+      // each trial is the last one moved by its step, the way the last decision said
       k = decisions[t];
-      c = code_of(t);
-      if (k > 5) fail($sformatf("trim %0d: more than six decisions", t));
-      else if (c[5-k] !== 1'b1 || (k < 5 && (c & ((6'd1 << (5 - k)) - 1'b1)) != 0))
-        fail($sformatf("trim %0d decision %0d: code %b is not a trial of bit %0d", t, k, c, 5 - k));
+      c = corr_of(t);
+      if (k >= last_decisions(t)) begin
+        fail($sformatf("trim %0d: more than %0d decisions", t, last_decisions(t)));
+      end else begin
+        if (k == 0) begin
+          expect_corr = 64;
+        end else begin
+          expect_corr = int'(last_corr[t])
+                      + ((last_out[t] == POLARITY[t]) ? step_of(t, k - 1) : -step_of(t, k - 1));
+          expect_corr = expect_corr < 0 ? 0 : expect_corr > 127 ? 127 : expect_corr;
+        end
+        if (c !== 7'(expect_corr))
+          fail($sformatf("trim %0d decision %0d: trial %0d, expected %0d", t, k, c, expect_corr));
+      end
+      last_corr[t] = c;
       decisions[t] = k + 1;
 
-      // later trims at reset, earlier ones with their half units on
+      // later trims at reset
       if (t < 1 && (code_y !== 6'd32 || half_y !== 1'b0)) fail("code_y moved before its trim");
       if (t < 2 && (code_w !== 6'd32 || half_w !== 1'b0)) fail("code_w moved before its trim");
-      if ((t == 0 && half_x) || (t == 1 && half_y) || (t == 2 && half_w))
-        fail("half unit on during its own search");
-      if ((t > 0 && !half_x) || (t > 1 && !half_y)) fail("half unit off after its trim");
 
       // the other trims hold through the trim
       others = {code_w, half_w, code_y, half_y, code_x, half_x};
@@ -384,44 +429,46 @@ module sar_env #(
     return 0.5 * (lo + hi);
   endfunction
 
-  // a decision error e moves the code by at most |e| over the difference's step per code, so
-  // the code must lie in [null - tol - 1, null + tol], clipped to 0 to 63
+  // The correction is code + half/2 (LSB). Without comparator error the search ends within
+  // half an LSB of the null. A decision error e, |e| at most E in LSB (|e| over the difference's
+  // step per code), lets the X and Y tracking wander within E + 1/2 of the null; its average is
+  // rounded to half an LSB, so the bound is E + 3/4. The null is clipped to the range, 0 to 63.5.
   function automatic real clip(input real c);
-    return c < 0.0 ? 0.0 : c > 63.0 ? 63.0 : c;
+    return c < 0.0 ? 0.0 : c > 63.5 ? 63.5 : c;
   endfunction
 
-  task automatic check_code(input int t, input string which, input logic [5:0] code,
+  task automatic check_code(input int t, input string which, input logic [6:0] corr,
                             input bit expect_null);
-    real null_at, step, tol;
-    int  low, high;
+    real null_at, step, err, bound, found;
     bit  hit;
     null_at = null_code(t);
     step = pair_difference(t, clip(null_at) + 0.5) - pair_difference(t, clip(null_at) - 0.5);
     step = step < 0.0 ? -step : step;
-    tol = worst_error[t] / step + 1.0e-6;
-    low = int'(clip($ceil(null_at - tol - 1.0)));
-    high = int'(clip($floor(null_at + tol)));
-    hit = code >= low && code <= high;
+    err = worst_error[t] / step;
+    bound = (err == 0.0) ? 0.5 + 1.0e-6 : err + 0.75 + 1.0e-6;
+    found = 0.5 * $itor(corr);
+    hit = (found - clip(null_at) <= bound) && (clip(null_at) - found <= bound);
     if (expect_null && !hit)
-      fail($sformatf("%s code %0d, expected %0d to %0d (null at code %0.3f, tolerance %0.3f)",
-                     which, code, low, high, null_at, tol));
+      fail($sformatf("%s correction %0.1f, expected %0.3f +/- %0.3f (null at code %0.3f)",
+                     which, found, clip(null_at), bound, null_at));
     if (!expect_null && hit)
-      fail($sformatf("%s code %0d found its null at %0.3f with a wrong table entry",
-                     which, code, null_at));
+      fail($sformatf("%s correction %0.1f found its null at %0.3f with a wrong table entry",
+                     which, found, null_at));
   endtask
 
   task automatic check_done(input bit expect_x);
     logic [34:0] snap;
-    if (decisions[0] != 6 || decisions[1] != 6 || decisions[2] != 6) begin
-      fail($sformatf("decisions per trim %0d %0d %0d, not 6", decisions[0], decisions[1],
-                     decisions[2]));
+    if (decisions[0] != DECISIONS_XY || decisions[1] != DECISIONS_XY
+        || decisions[2] != DECISIONS_W) begin
+      fail($sformatf("decisions per trim %0d %0d %0d, not %0d %0d %0d", decisions[0],
+                     decisions[1], decisions[2], DECISIONS_XY, DECISIONS_XY, DECISIONS_W));
     end else begin
       if ({code_x, half_x} !== seen_state[1][6:0] || {code_x, half_x} !== seen_state[2][6:0]
           || {code_y, half_y} !== seen_state[2][13:7])
         fail("a code moved after its trim");
-      check_code(0, "X", code_x, expect_x);
-      check_code(1, "Y", code_y, 1'b1);
-      check_code(2, "W", code_w, 1'b1);
+      check_code(0, "X", {code_x, half_x}, expect_x);
+      check_code(1, "Y", {code_y, half_y}, 1'b1);
+      check_code(2, "W", {code_w, half_w}, 1'b1);
     end
     if (sat !== ((code_x == 0) || (code_x == 63) || (code_y == 0) || (code_y == 63)
                  || (code_w == 0) || (code_w == 63)))
@@ -433,7 +480,7 @@ module sar_env #(
       @(posedge clk);
       #1;
       if (x_sel !== NORM || y_sel !== NORM || comp_en !== 1'b0 || sample !== 1'b0
-          || latch !== 1'b0 || swap !== 1'b0 || done !== 1'b1 || {half_w, half_y, half_x} !== 3'b111)
+          || latch !== 1'b0 || swap !== 1'b0 || done !== 1'b1)
         fail($sformatf("after done: outputs %b", outs));
       if (outs !== snap) fail("outputs moved after done");
     end

@@ -12,11 +12,15 @@ CASES = ROOT / "tests" / "cases"
 DECK = CASES / "sar_cosim.sp"
 VVP_IN_DECK = '"$ROOT/build/sar.vvp"'
 
-# The decisions that the deck's cmp source gives, MSB first, one list a trim.
-DECISIONS = {"x": [1, 1, 0, 1, 0, 0], "y": [0, 1, 1, 0, 0, 1], "w": [1, 0, 0, 1, 1, 1]}
+# The decisions that the deck's cmp source gives, one list a trim, in order.
+DECISIONS = {"x": [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0],
+             "y": [0, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0],
+             "w": [1, 0, 0, 1, 1, 1]}
 TRIMS = ["x", "y", "w"]
 CLOCK_NS = 100.0
-DONE_CYCLE = 117  # rising edges from the release of reset to the one that raises done
+FIRST_CYCLE = {"x": 5, "y": 63, "w": 121}  # each trim's first decision, four cycles a decision
+DONE_CYCLE = 145  # rising edges from the release of reset to the one that raises done
+CMP_SOURCE = "CMP_SOURCE"
 
 # Mux selects as numbers, one-hot {neg 8, pos 4, zero 2, norm 1}: (x, y) in states A and B.
 SELECTS = {"x": ((2, 4), (2, 8)), "y": ((4, 2), (8, 2)), "w": ((2, 2), (2, 2))}
@@ -74,21 +78,60 @@ def test_figures_parser():
         figures("a = nan\n", ["a"])
 
 
-def expected_codes(decisions):
-    """The code during each bit (its trial bit set) and the final code, MSB first."""
-    code, during = 0, []
-    for k, keep in enumerate(decisions):
-        bit = 1 << (5 - k)
-        during.append(code | bit)
-        code |= bit if keep else 0
-    return during, code
+def steps(trim):
+    """The search's steps in half-LSB units."""
+    if trim == "w":
+        return [32, 16, 8, 4, 2, 1]
+    return [32, 16, 8, 4, 2, 2] + [1] * 8
 
 
-def test_expected_codes():
-    during, final = expected_codes([1, 1, 0, 1, 0, 0])
-    assert during == [32, 48, 56, 52, 54, 53] and final == 52
-    during, final = expected_codes([0, 0, 0, 0, 0, 0])
-    assert during == [32, 16, 8, 4, 2, 1] and final == 0
+def expected_corrections(trim, decisions):
+    """The correction (2 x code + half unit) during each decision and the final one: steps up
+    on a 1 (the default table), clipped to 0..127; X and Y end on the rounded mean of their
+    last eight corrections."""
+    corr, during, tracked = 64, [], []
+    for k, (step, up) in enumerate(zip(steps(trim), decisions, strict=True)):
+        during.append(corr)
+        corr = min(127, corr + step) if up else max(0, corr - step)
+        if k >= 6:
+            tracked.append(corr)
+    if trim != "w":
+        corr = (sum(tracked) + 4) // 8
+    return during, corr
+
+
+def test_expected_corrections():
+    during, final = expected_corrections("w", [1, 1, 0, 1, 0, 0])
+    assert during == [64, 96, 112, 104, 108, 106] and final == 105
+    during, final = expected_corrections("w", [0, 0, 0, 0, 0, 0])
+    assert during == [64, 32, 16, 8, 4, 2] and final == 1
+    during, final = expected_corrections("x", [1] * 14)
+    assert during[:7] == [64, 96, 112, 120, 124, 126, 127] and final == 127
+    # tracking between 64 and 65 averages to 64.5 and rounds up
+    during, final = expected_corrections("y", [1, 0, 0, 0, 0, 0] + [1, 0] * 4)
+    assert during[5:8] == [66, 64, 65] and final == 65
+    with pytest.raises(ValueError):
+        expected_corrections("x", [1] * 6)
+
+
+def cmp_source(vdd_name="vdd"):
+    """The deck's cmp source: each decision's level from 10 ns after its first edge."""
+    points = ["0n 0"]
+    level = 0
+    for trim in TRIMS:
+        for k, up in enumerate(DECISIONS[trim]):
+            t = 350.5 + (FIRST_CYCLE[trim] + 4 * k - 1) * CLOCK_NS + 10.0
+            if up != level:
+                points += [f"{t:.1f}n {'{' + vdd_name + '}' if level else 0}",
+                           f"{t + 1.0:.1f}n {'{' + vdd_name + '}' if up else 0}"]
+                level = up
+    return "vcmp cmp 0 pwl(" + " ".join(points) + ")"
+
+
+def test_cmp_source():
+    line = cmp_source()
+    assert line.startswith("vcmp cmp 0 pwl(0n 0 760.5n 0 761.5n {vdd}")
+    assert line.count("n ") % 2 == 1
 
 
 def logic_bench():
@@ -165,7 +208,10 @@ def test_sar_cosim(tmp_path):
     # under a lower-case name (ngspice lowers the case of a sim_args path).
     deck = DECK.read_text()
     assert deck.count(VVP_IN_DECK) == 1, f"{DECK} no longer names {VVP_IN_DECK}"
+    source_line = re.compile(rf"^{CMP_SOURCE}$", re.M)
+    assert len(source_line.findall(deck)) == 1, f"{DECK} no longer holds the line {CMP_SOURCE}"
     deck = deck.replace(VVP_IN_DECK, '"./sar.vvp"').replace("$ROOT", str(ROOT))
+    deck = source_line.sub(cmp_source(), deck)
     (tmp_path / "sar_cosim.sp").write_text(deck)
     spice = run([ngspice, "-b", "sar_cosim.sp"], tmp_path, 120)
     log = spice.stdout + spice.stderr
@@ -174,11 +220,11 @@ def test_sar_cosim(tmp_path):
     errors = [line for line in log.splitlines() if re.search(r"\berror\b|failed", line, re.I)]
     assert not errors, "\n".join(errors[:20])
 
-    per_bit = ["xsel_a", "ysel_a", "flags_a", "flags_c2a", "flags_c2b", "xsel_b", "ysel_b",
-               "flags_b", "flags_l", "code_x", "code_y", "code_w", "ends"]
+    per_decision = ["xsel_a", "ysel_a", "flags_a", "flags_c2a", "flags_c2b", "xsel_b", "ysel_b",
+                    "flags_b", "flags_l", "corr_x", "corr_y", "corr_w", "ends"]
     names = ["t_release_ns", "t_first_edge_ns", "t_done_ns"]
-    names += [f"{name}_{k}" for k in range(18) for name in per_bit]
-    names += [f"{name}_final" for name in ["code_x", "code_y", "code_w", "xsel", "ysel", "flags", "ends"]]
+    names += [f"{name}_{k}" for k in range(34) for name in per_decision]
+    names += [f"{name}_final" for name in ["corr_x", "corr_y", "corr_w", "xsel", "ysel", "flags", "ends"]]
     values = figures(log, names)
 
     def number(name):
@@ -186,37 +232,38 @@ def test_sar_cosim(tmp_path):
         assert abs(value - round(value)) < 1e-3, f"{name} = {value}: a bridge output is not at a rail"
         return int(round(value))
 
-    # done rises on the 117th rising clock edge after the release of reset.
+    # done rises on the 145th rising clock edge after the release of reset.
     release, edge1, done = values["t_release_ns"], values["t_first_edge_ns"], values["t_done_ns"]
     assert 0 < edge1 - release < CLOCK_NS
     cycle = math.floor((done - edge1) / CLOCK_NS) + 1
     assert cycle == DONE_CYCLE, f"done at cycle {cycle}, expected {DONE_CYCLE}"
     assert 0 < done - (edge1 + (DONE_CYCLE - 1) * CLOCK_NS) < 10, "done is not a bridge delay after its edge"
 
-    finals = {t: expected_codes(DECISIONS[t])[1] for t in TRIMS}
-    for k in range(18):
-        trim, bit = TRIMS[k // 6], k % 6
-        during, _ = expected_codes(DECISIONS[trim])
-        where = f"trim {trim} bit {5 - bit}"
-        # The codes: the trial of this bit in the trim searched, finals before it, 32 after it.
-        for i, other in enumerate(TRIMS):
-            want = during[bit] if other == trim else finals[other] if i < k // 6 else 32
-            assert number(f"code_{other}_{k}") == want, f"{where}: code_{other}"
-        (xa, ya), (xb, yb) = SELECTS[trim]
-        assert (number(f"xsel_a_{k}"), number(f"ysel_a_{k}")) == (xa, ya), f"{where}: state A"
-        assert (number(f"xsel_b_{k}"), number(f"ysel_b_{k}")) == (xb, yb), f"{where}: state B"
-        swap = SWAP if trim == "w" else 0
-        assert number(f"flags_a_{k}") == COMP_EN | SAMPLE, f"{where}: sampling in state A"
-        assert number(f"flags_c2a_{k}") == COMP_EN | SAMPLE, f"{where}: sample before the falling edge"
-        assert number(f"flags_c2b_{k}") == COMP_EN, f"{where}: sample after the falling edge"
-        assert number(f"flags_b_{k}") == COMP_EN | swap, f"{where}: state B"
-        assert number(f"flags_l_{k}") == COMP_EN | swap | LATCH, f"{where}: latched"
-        halves = (1 << (k // 6)) - 1  # half_x, half_y, half_w on from the end of their trims
-        assert number(f"ends_{k}") == halves, f"{where}: half units, done, sat"
+    finals = {t: expected_corrections(t, DECISIONS[t])[1] for t in TRIMS}
+    k = 0
+    for n, trim in enumerate(TRIMS):
+        during, _ = expected_corrections(trim, DECISIONS[trim])
+        for j in range(len(DECISIONS[trim])):
+            where = f"trim {trim} decision {j}"
+            # the trial of this decision in the trim searched, finals before it, 64 after it
+            for i, other in enumerate(TRIMS):
+                want = during[j] if other == trim else finals[other] if i < n else 64
+                assert number(f"corr_{other}_{k}") == want, f"{where}: corr_{other}"
+            (xa, ya), (xb, yb) = SELECTS[trim]
+            assert (number(f"xsel_a_{k}"), number(f"ysel_a_{k}")) == (xa, ya), f"{where}: state A"
+            assert (number(f"xsel_b_{k}"), number(f"ysel_b_{k}")) == (xb, yb), f"{where}: state B"
+            swap = SWAP if trim == "w" else 0
+            assert number(f"flags_a_{k}") == COMP_EN | SAMPLE, f"{where}: sampling in state A"
+            assert number(f"flags_c2a_{k}") == COMP_EN | SAMPLE, f"{where}: sample before the falling edge"
+            assert number(f"flags_c2b_{k}") == COMP_EN, f"{where}: sample after the falling edge"
+            assert number(f"flags_b_{k}") == COMP_EN | swap, f"{where}: state B"
+            assert number(f"flags_l_{k}") == COMP_EN | swap | LATCH, f"{where}: latched"
+            assert number(f"ends_{k}") == 0, f"{where}: done, sat"
+            k += 1
 
     for trim in TRIMS:
-        assert number(f"code_{trim}_final") == finals[trim], f"final code_{trim}"
-    sat = any(code in (0, 63) for code in finals.values())
+        assert number(f"corr_{trim}_final") == finals[trim], f"final correction of {trim}"
+    sat = any(corr // 2 in (0, 63) for corr in finals.values())
     assert number("xsel_final") == 1 and number("ysel_final") == 1, "muxes not normal after done"
     assert number("flags_final") == 0, "comparator not off after done"
-    assert number("ends_final") == 7 + 8 + 16 * sat, "half units, done or sat after done"
+    assert number("ends_final") == 1 + 2 * sat, "done or sat after done"
