@@ -15,7 +15,7 @@ build/sar.vvp: $(RTL)
 
 rtl: build/sar.vvp
 
-sim: rtl
+sim: rtl extract
 	signoff sim signoff/rank_product.toml grid --corner tt_1v80_27c
 
 pytest: rtl model
@@ -71,7 +71,7 @@ build/crossings/%.txt: $(CROSS_CONFIG) benches/$$(word 1,$$(subst ., ,$$*)).sp \
 # the comparator's residual by bisection to 10 uV, every corner and mismatch sample, outside CI
 # (doc/comp_sweep.md); CI's comp bench takes a secant search instead
 .PHONY: comp-sweep
-comp-sweep:
+comp-sweep: rtl extract
 	/usr/bin/time -f "cpu %U s user, %S s system" signoff sim signoff/rank_product.toml comp \
 	  --at sweep=1 -j 3 --out build/comp_sweep
 	@grep -H '^case' build/comp_sweep/spec/comp/*/run.log
@@ -114,7 +114,7 @@ build/plot-venv/bin/python:
 MODEL_RECORD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_85c
 
 .PHONY: model-records
-model-records: model
+model-records: model rtl extract
 	@set -e; for c in $(MODEL_RECORD_CORNERS); do \
 	  signoff sim signoff/rank_product.toml model --corner $$c --samples 0 --out build/model_records/$$c; \
 	done

@@ -15,12 +15,12 @@ Staircase = namedtuple("Staircase", "t0 first step avg x_node x_ref y_node y_ref
 N = 9
 EDGE = 1e-9
 
-# grid: from 31 us, after calibration and the idle-current window
-# cal: from 33.5 us, after the offsets and the feedthrough burst, in series with
+# grid: from 33 us, after calibration and the idle-current window
+# cal: from 36 us, after the offsets and the feedthrough burst, in series with
 # the cal bench's own X and Y sources
 STAIRS = {
-    "grid": Staircase(31e-6, 450e-9, 150e-9, 50e-9, "xs", "0", "ys", "0"),
-    "cal": Staircase(33.5e-6, 450e-9, 150e-9, 50e-9, "xg", "xb", "yg", "ys"),
+    "grid": Staircase(33e-6, 450e-9, 150e-9, 50e-9, "xs", "0", "ys", "0"),
+    "cal": Staircase(36e-6, 450e-9, 150e-9, 50e-9, "xg", "xb", "yg", "ys"),
 }
 
 # legacy names of the grid bench's timing

@@ -14,7 +14,7 @@ vrn0 refn0 0 {0.7 + 0}
 rcm vcm0 vcm 1k
 rrp refp0 refp 1k
 rrn refn0 refn 1k
-* X and Y: the 9 by 9 staircase from 31 us (generated)
+* X and Y: the 9 by 9 staircase from 33 us (generated)
 .include $ROOT/benches/grid_stim.spice
 e_xp xp0 vcm0 vol='v(xs)/2'
 e_xn xn0 vcm0 vol='-v(xs)/2'
@@ -25,18 +25,29 @@ rxn xn0 xn 1k
 ryp yp0 yp 1k
 ryn yn0 yn 1k
 * clock and reset
-* the clock starts 1 us before reset is released
-vclk clk0 0 pulse(0 {vdd} 9.05u 1n 1n 49n 100n)
+* Reset is released during the supply ramp (vdd at 0.54 V) with the clock running, so the
+* search must wait for bias_ok before it starts.
+vclk clk0 0 pulse(0 {vdd} 1.05u 1n 1n 49n 100n)
 rclk clk0 clk 50
-vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd})
+vrst rst0 0 pwl(0 0 3u 0 3.001u {vdd})
 rrst rst0 rst_n 1k
 * macro load
 clwp wp 0 0.5p
 clwn wn 0 0.5p
 
-xdut vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
+* the analog top from its two halves, as cells/rank_product.spice joins them, with the
+* decision noise between the amplifier's outputs and the comparator's inputs
+xfront vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
 + xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
-+ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw rank_product
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw
++ tip tin itia cmpp cmpn rank_product_front
+xtia tip tin wp wn vcm itia vdd 0 tia
+* decision noise as in the cal bench (its sizing is given there), from before bias_ok can
+* rise until the search is done
+vnz nz 0 trrandom(2 25n 9.9u 1.5m 0)
+rnz nz 0 1k
+e_np cmpp wp nz 0 0.5
+e_nn cmpn wn nz 0 -0.5
 xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw done sat
 + sar_logic
@@ -45,21 +56,25 @@ xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latc
 save v(wp) v(wn) v(xp) v(xn) v(yp) v(yn) v(done) i(vsup)
 * a 50 ns step ceiling, as in the cal bench, where the grid's figures agree with
 * a 10 ns one to 0.001 %FS at tt in 58 % of the CPU time
-tran 10n 45.9u 0 50n
-meas tran done_at_30 find v(done) at=30u
+stop when v(done) > 0.9
+tran 10n 47.9u 0 50n
+delete all
+alter @vnz[trrandom] = [ 2 25n 9.9u 0 0 ]
+resume
+meas tran done_at_32 find v(done) at=32u
 * idle current: search done, inputs at zero, clock running
-meas tran isup avg i(vsup) from=30u to=31u
-if done_at_30 > 0.9
+meas tran isup avg i(vsup) from=32u to=33u
+if done_at_32 > 0.9
   let supply = -1e6*isup
   echo "supply_ua = $&supply"
 else
-  echo "grid: the search was not done at 30 us; no idle current printed"
+  echo "grid: the search was not done at 32 us; no idle current printed"
 end
 let x = v(xp) - v(xn)
 let y = v(yp) - v(yn)
 let w = v(wp) - v(wn)
 set wr_singlescale
-if done_at_30 > 0.9
+if done_at_32 > 0.9
   wrdata grid_xyw.txt x y w
 end
 .endc

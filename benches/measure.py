@@ -9,6 +9,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_grid_stim  # noqa: E402  the staircase's timing
 
@@ -144,6 +146,35 @@ def fourier_amplitude(t, v, freq, t0, span, points_per_period=200):
     return 2 * math.hypot(re, im) / n
 
 
+def harmonic_peak(t, v, freq, t0, span, ref, harmonics=15, points_per_period=256):
+    """Largest |w - ref| of the waveform made of v's mean and its first `harmonics`
+    harmonics of freq over [t0, t0 + span], a whole number of periods. Components
+    between the harmonics (step-control ripple, other tones) are left out, except for
+    what leaks into the harmonics' bins."""
+    cycles = freq * span
+    if freq <= 0 or cycles < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise MeasureError(f"span {span:g} s is not a whole number of periods of {freq:g} Hz")
+    if t0 < t[0] or t0 + span > t[-1]:
+        raise MeasureError(f"span {t0:g}..{t0 + span:g} s outside the record {t[0]:g}..{t[-1]:g}")
+    periods = int(round(cycles))
+    n = periods * points_per_period
+    x = t0 + (np.arange(n) + 0.5) * span / n
+    spectrum = np.fft.rfft(np.interp(x, t, v))
+    keep = np.zeros_like(spectrum)
+    bins = [k * periods for k in range(harmonics + 1) if k * periods < len(spectrum)]
+    keep[bins] = spectrum[bins]
+    return float(np.max(np.abs(np.fft.irfft(keep, n) - ref)))
+
+
+def static_feedthrough(points, tolerance=2e-3):
+    """Largest |W(X, 0) - W(0, 0)| over the grid's row at Y = 0, in volts."""
+    row = [(x, w) for x, y, w in points if abs(y) < tolerance]
+    origin = [w for x, w in row if abs(x) < tolerance]
+    if len(origin) != 1 or len(row) < 3:
+        raise MeasureError(f"the grid has {len(row)} points at Y = 0 and {len(origin)} at the origin")
+    return max(abs(w - origin[0]) for x, w in row)
+
+
 def settle_time(t, v, t_ref, tol_rel):
     """Time after t_ref from which v stays within tol_rel of its final value."""
     final = v[-1]
@@ -219,10 +250,11 @@ def _emit(name, value, fmt="%.6g"):
 
 
 def post_cal(d):
-    """cal: cycles to done, the feedthrough's 1 MHz and 2 MHz components, the calibrated grid."""
+    """cal: cycles to done, the feedthrough's 1 MHz and 2 MHz components and its peak over
+    every harmonic, the calibrated grid and its static feedthrough."""
     t, (clk, rst, done) = read_wrdata(os.path.join(d, "cal_logic.txt"), 3)
     tf, (w,) = read_wrdata(os.path.join(d, "cal_ft.txt"), 1)
-    ft_t0, ft_periods = read_marks(os.path.join(d, "cal_marks.txt"), 2)
+    ft_t0, ft_periods, w00_from, w00_to = read_marks(os.path.join(d, "cal_marks.txt"), 4)
     half = max(clk) / 2
     t_rel = first_crossing(t, rst, half, rising=True)
     t_done = first_crossing(t, done, half, rising=True, after=t_rel)
@@ -232,11 +264,18 @@ def post_cal(d):
     a2 = fourier_amplitude(tf, w, 2e6, ft_t0, span)
     _emit("feedthrough_db", db(a1 / FULL_SCALE_V), "%.3f")
     _emit("feedthrough_2f_db", db(a2 / FULL_SCALE_V), "%.3f")
+    w00 = window_mean(tf, w, w00_from, w00_to)
+    peak = harmonic_peak(tf, w, 1e6, ft_t0, span, w00)
+    _emit("feedthrough_peak_mv", 1e3 * peak, "%.4f")
+    _emit("feedthrough_peak_db", db(peak / FULL_SCALE_V), "%.3f")
     pts = grid_points(os.path.join(d, "cal_grid_xyw.txt"), gen_grid_stim.STAIRS["cal"])
     err, nl, k = grid_errors(pts)
     _emit("grid_product_error_pct", err, "%.4f")
     _emit("grid_nonlinearity_pct", nl, "%.4f")
     _emit("grid_gain", k * VREF_V, "%.5f")
+    static = static_feedthrough(pts)
+    _emit("static_feedthrough_mv", 1e3 * static, "%.4f")
+    _emit("static_feedthrough_db", db(static / FULL_SCALE_V), "%.3f")
 
 
 def grid_points(path, stair):

@@ -192,7 +192,8 @@ Review of the first cut by simulation (R11 to R15, crossings)
      - Comparator residual by a bracketing search in CI (12 to 19 trials a
        run instead of 72), the bisection kept as make comp-sweep; a 50 ns
        step ceiling in the cal and grid benches; a faster grid staircase;
-       the extracted core's fingers merged (328 devices to 16).
+       the extracted core's fingers merged (320 MOSFETs and 8 resistor strips to
+       16 devices).
      - .ci/run on a clean clone, CPU time before and after on this machine:
        the previous version (9601b9c) 14,862 CPU-s (248 CPU-min), 31 min 30 s
        wall; this version 11,217 CPU-s (187 CPU-min), 24 min 13 s wall: 0.75

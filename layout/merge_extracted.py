@@ -1,7 +1,8 @@
 """Merges the parallel fingers of an extracted netlist and drops shorted dummies.
 
 Magic extracts every finger and every dummy of the drawn core as a device of its
-own (328 MOSFETs for the schematic's 19), and each costs a model evaluation at
+own (320 MOSFETs and 8 resistor strips for the schematic's 19 MOSFETs and 3
+resistors), and each costs a model evaluation at
 every time step of the whole-circuit benches. Fingers with the same gate, bulk,
 length and source/drain pair are summed into one device (widths, areas and
 perimeters add; the kit's mismatch for one device of the summed area is that of

@@ -98,6 +98,39 @@ def test_fourier_amplitude_known_sine_and_harmonic():
     assert a2 == pytest.approx(0.01, rel=2e-2)
 
 
+def test_harmonic_peak_known():
+    # 4 mV at 1 MHz and 1 mV at 2 MHz peak at 4.404 mV; a DC shift of 0.5 mV against the
+    # reference adds to it; a 2.5 MHz tone (not a harmonic) is left out
+    f = lambda x: (1.0e-3 + 4e-3 * math.sin(2 * math.pi * 1e6 * x)
+                   + 1e-3 * math.sin(4 * math.pi * 1e6 * x) + 2e-3 * math.sin(2 * math.pi * 2.5e6 * x))
+    t, v = sampled(f, 0.0, 4e-6, 40001)
+    assert measure.harmonic_peak(t, v, 1e6, 1e-6, 2e-6, 1.0e-3) == pytest.approx(4.404e-3, rel=2e-3)
+    assert measure.harmonic_peak(t, v, 1e6, 1e-6, 2e-6, 0.5e-3) == pytest.approx(4.904e-3, rel=2e-3)
+    # the sign of the 2 MHz part moves the peak to the other half-period, not its size
+    g = lambda x: 4e-3 * math.sin(2 * math.pi * 1e6 * x) - 1e-3 * math.sin(4 * math.pi * 1e6 * x)
+    t, v = sampled(g, 0.0, 4e-6, 40001)
+    assert measure.harmonic_peak(t, v, 1e6, 1e-6, 2e-6, 0.0) == pytest.approx(4.404e-3, rel=2e-3)
+    with pytest.raises(MeasureError):
+        measure.harmonic_peak(t, v, 1e6, 1e-6, 2.5e-6, 0.0)
+    with pytest.raises(MeasureError):
+        measure.harmonic_peak(t, v, 1e6, 3e-6, 2e-6, 0.0)
+
+
+def test_static_feedthrough_both_orders():
+    levels = [-0.4 + 0.1 * k for k in range(9)]
+    pts = [(x, y, 0.5e-3 + 0.01 * x * x * (1 if x < 0 else 0.5) + x * y) for x in levels for y in levels]
+    assert measure.static_feedthrough(pts) == pytest.approx(1.6e-3, rel=1e-6)
+    pts = [(x, y, 0.5e-3 + 0.01 * x * x * (0.5 if x < 0 else 1) + x * y) for x in reversed(levels)
+           for y in levels]
+    assert measure.static_feedthrough(pts) == pytest.approx(1.6e-3, rel=1e-6)
+    pts = [(x, y, -0.02 * x * x) for x in levels for y in levels]
+    assert measure.static_feedthrough(pts) == pytest.approx(3.2e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.static_feedthrough([p for p in pts if not (abs(p[0]) < 1e-9 and abs(p[1]) < 1e-9)])
+    with pytest.raises(MeasureError):
+        measure.static_feedthrough([p for p in pts if abs(p[1]) > 1e-9])
+
+
 def test_fourier_outside_record_fails():
     t, v = sampled(lambda x: x, 0.0, 1e-6, 11)
     with pytest.raises(MeasureError):
@@ -252,11 +285,11 @@ def test_post_cal_known(tmp_path):
             rst.append(1.8 if x >= 10.0e-6 else 0.0)
             done.append(1.8 if x >= 21.66e-6 else 0.0)
     write_wrdata(tmp_path / "cal_logic.txt", t, clk, rst, done)
-    # W: 4 mV at 1 MHz and 1 mV at 2 MHz from 26.5 us
-    ft, w = sampled(lambda x: 4e-3 * math.sin(2 * math.pi * 1e6 * (x - 26.5e-6))
-                    + 1e-3 * math.sin(2 * math.pi * 2e6 * (x - 26.5e-6)), 26e-6, 31e-6, 5001)
+    # W: 0.5 mV at X = Y = 0, then 4 mV at 1 MHz and 1 mV at 2 MHz from 26.5 us
+    ft, w = sampled(lambda x: 0.5e-3 + (x > 26.5e-6) * (4e-3 * math.sin(2 * math.pi * 1e6 * (x - 26.5e-6))
+                    + 1e-3 * math.sin(2 * math.pi * 2e6 * (x - 26.5e-6))), 26e-6, 31e-6, 5001)
     write_wrdata(tmp_path / "cal_ft.txt", ft, w)
-    (tmp_path / "cal_marks.txt").write_text("2.75e-05 3\n")
+    (tmp_path / "cal_marks.txt").write_text("2.75e-05 3 2.6e-05 2.64e-05\n")
     import gen_grid_stim as g
     k = 2.5 * 1.04          # 4 % high gain, and an x^2 term at y = 0
     write_wrdata(tmp_path / "cal_grid_xyw.txt",
@@ -267,6 +300,11 @@ def test_post_cal_known(tmp_path):
     assert int(vals["cal_cycles"]) == 117
     assert float(vals["feedthrough_db"]) == pytest.approx(20 * math.log10(4e-3 / 0.4), abs=0.02)
     assert float(vals["feedthrough_2f_db"]) == pytest.approx(20 * math.log10(1e-3 / 0.4), abs=0.05)
+    assert float(vals["feedthrough_peak_mv"]) == pytest.approx(4.404, rel=5e-3)
+    assert float(vals["feedthrough_peak_db"]) == pytest.approx(20 * math.log10(4.404e-3 / 0.4), abs=0.05)
+    # the x^2 term at y = 0: 1.6 mV at x = +/-0.4 V
+    assert float(vals["static_feedthrough_mv"]) == pytest.approx(1.6, rel=1e-3)
+    assert float(vals["static_feedthrough_db"]) == pytest.approx(20 * math.log10(1.6e-3 / 0.4), abs=0.01)
     assert float(vals["grid_gain"]) == pytest.approx(1.04, rel=1e-3)
     # the x^2 term is 1.6 mV at x = 0.4, 0.4 % FS; the gain error adds 4 % FS at the corners
     assert float(vals["grid_nonlinearity_pct"]) == pytest.approx(0.4, rel=0.02)
