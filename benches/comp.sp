@@ -33,10 +33,11 @@ rn sn inn 1k noisy=0
 cp inp 0 0.5p
 cn inn 0 0.5p
 
-* one decision at the search's timing
+* one decision at the search's shortest timing (two cycles a state): state A from 200 ns,
+* sample falling 150 ns in, state B at tb, latch rising 150 ns into it
 ven  en_s 0 PULSE({vdd*en0} {vdd*(1-eoff)} 20n 1n 1n 10u 20u)
-vsm  sm_s 0 PULSE({vdd*s0} {vdd*(1-eoff)} 100n 1n 1n 249n 10u)
-vlt  lt_s 0 PULSE(0 {vdd*(1-eoff)} 600n 1n 1n 99n 10u)
+vsm  sm_s 0 PULSE({vdd*s0} {vdd*(1-eoff)} 200n 1n 1n 149n 10u)
+vlt  lt_s 0 PULSE(0 {vdd*(1-eoff)} 550n 1n 1n 49n 10u)
 vswp sw_s 0 PULSE(0 {vdd*sw*(1-eoff)} 400n 1n 1n 10u 20u)
 xb1 en_s vss vss vdd vdd en     sky130_fd_sc_hd__buf_2
 xb2 sm_s vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
@@ -203,9 +204,9 @@ foreach swv 0 1
       alterparam dv = $&d
       reset
       if full > 0.5
-        tran 0.2n 700n
+        tran 0.2n 650n
       else
-        tran 2n 660n
+        tran 2n 610n
       end
       let vo = bad
       let vs = bad
@@ -214,13 +215,13 @@ foreach swv 0 1
       let q1 = bad
       let q2 = bad
       let vdiff = v(xdut.o3p) - v(xdut.o3n)
-      meas tran vo find v(out) at=650n
-      meas tran vs find v(vdd) at=650n
-      meas tran vdl find vdiff at=599n
+      meas tran vo find v(out) at=600n
+      meas tran vs find v(vdd) at=600n
+      meas tran vdl find vdiff at=549n
       if ncase = 0
         if k = 0
-          meas tran q1 avg i(vdut) from=100n to=600n
-          meas tran q2 avg i(vib) from=100n to=600n
+          meas tran q1 avg i(vdut) from=200n to=550n
+          meas tran q2 avg i(vib) from=200n to=550n
         end
       end
       set vos = "$&vo"

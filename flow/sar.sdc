@@ -17,10 +17,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports cmp]
 set_load 0.02 [all_outputs]
 
 # comparator decision
-# cmp is valid at most 30 ns after latch rises, and latch leaves within 5 ns of the rising edge.
-# The falling edge that registers cmp then has 15 ns in hand.
-set_input_delay -clock clk -max 35.0 [get_ports cmp]
-set_input_delay -clock clk -min 0.0 [get_ports cmp]
+# cmp is valid at most 30 ns after latch rises, and latch leaves within 5 ns of the falling edge.
+# The rising edge that reads cmp then has 15 ns in hand.
+set_input_delay -clock clk -clock_fall -max 35.0 [get_ports cmp]
+set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
 # asynchronous resets
 set_input_delay -clock clk 0.0 [get_ports {rst_n bias_ok}]

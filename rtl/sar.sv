@@ -4,10 +4,10 @@ module sar #(
     // trim's entry. cmp = 1 reads a negative offset in the state pair, and every DAC raises its
     // offset with its code.
     parameter logic [2:0]  POLARITY      = 3'b111,
-    // cycles in each state of a decision: the coarse steps, and the fine steps of the X and Y
-    // trims, whose decisions set the final codes
+    // cycles in each state of a decision: every coarse step and the X trim's tracking steps,
+    // and the Y trim's tracking steps, whose state pair reverses X and settles slowest
     parameter int unsigned COARSE_CYCLES = 2,
-    parameter int unsigned FINE_CYCLES   = 2
+    parameter int unsigned Y_FINE_CYCLES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,7 +35,7 @@ module sar #(
   localparam logic POL_W = POLARITY[2];
 
   localparam int unsigned SETTLE_CYCLES = 2;
-  localparam int unsigned STATE_MAX = (FINE_CYCLES > COARSE_CYCLES) ? FINE_CYCLES : COARSE_CYCLES;
+  localparam int unsigned STATE_MAX = (Y_FINE_CYCLES > COARSE_CYCLES) ? Y_FINE_CYCLES : COARSE_CYCLES;
   localparam int unsigned CNT_W = $clog2(2 * STATE_MAX + SETTLE_CYCLES);
 
   // one-hot mux selects
@@ -49,13 +49,13 @@ module sar #(
   localparam logic [1:0] TRIM_W = 2'd2;
 
   // The correction is held in half-LSB units: code = corr[6:1], half unit = corr[0].
-  // X and Y: five binary steps, a redundant 1 LSB step, then eight half-LSB tracking steps
-  // whose corrections are averaged, so that no single noisy decision sets the code.
+  // X and Y: five binary steps to 1 LSB, then eight half-LSB tracking steps whose
+  // corrections are averaged, so that no single noisy decision sets the code.
   // W: six binary steps down to half an LSB (its row allows 4 mV).
   localparam logic [6:0] CORR_RESET = 7'd64;
-  localparam logic [3:0] LAST_XY    = 4'd13;
+  localparam logic [3:0] LAST_XY    = 4'd12;
   localparam logic [3:0] LAST_W     = 4'd5;
-  localparam logic [3:0] FIRST_AVG  = 4'd6;
+  localparam logic [3:0] FIRST_AVG  = 4'd5;
 
   typedef enum logic [1:0] {
     IDLE,
@@ -64,10 +64,8 @@ module sar #(
     DONE
   } phase_t;
 
-  function automatic logic [6:0] step_of(input logic [1:0] t, input logic [3:0] k);
-    if (k < 4'd5)      return 7'd32 >> k;
-    if (k == 4'd5)     return (t == TRIM_W) ? 7'd1 : 7'd2;
-    return 7'd1;
+  function automatic logic [6:0] step_of(input logic [3:0] k);
+    return (k < 4'd5) ? 7'd32 >> k : 7'd1;
   endfunction
 
   function automatic logic [3:0] last_of(input logic [1:0] t);
@@ -76,7 +74,7 @@ module sar #(
 
   // cycles in state A of decision k, as many in state B
   function automatic logic [CNT_W-1:0] state_cycles(input logic [1:0] t, input logic [3:0] k);
-    return (t != TRIM_W && k >= 4'd5) ? CNT_W'(FINE_CYCLES) : CNT_W'(COARSE_CYCLES);
+    return (t == TRIM_Y && k >= 4'd5) ? CNT_W'(Y_FINE_CYCLES) : CNT_W'(COARSE_CYCLES);
   endfunction
 
   function automatic logic polarity(input logic [1:0] t);
@@ -119,7 +117,6 @@ module sar #(
   logic [6:0]       corr_x_d, corr_y_d, corr_w_d;
   logic [9:0]       acc, acc_d;
   logic             sat_d;
-  logic             dec;
 
   logic [6:0]       corr, corr_next, result;
   logic             up;
@@ -133,8 +130,10 @@ module sar #(
     endcase
   end
 
-  assign up           = (dec == polarity(trim));
-  assign corr_next    = moved(corr, up, step_of(trim, k));
+  // cmp is valid from 30 ns after latch rises at the falling edge, so it is read directly at
+  // the rising edge that ends the decision
+  assign up           = (cmp == polarity(trim));
+  assign corr_next    = moved(corr, up, step_of(k));
   assign decision_end = (cnt == 2 * state_cycles(trim, k) - 1'b1);
 
   // the trim's last decision ends with the tracking average, rounded (W ends on its last step)
@@ -197,7 +196,7 @@ module sar #(
 
   // outputs decoded from the next state
   logic [3:0] x_sel_d, y_sel_d;
-  logic       sample_rise_d, latch_d, swap_d, comp_en_d, done_d;
+  logic       sample_rise_d, latch_last_d, swap_d, comp_en_d, done_d;
   logic       in_b_d;
   logic [CNT_W-1:0] half_d;
 
@@ -205,7 +204,7 @@ module sar #(
     x_sel_d       = SEL_NORM;
     y_sel_d       = SEL_NORM;
     sample_rise_d = 1'b0;
-    latch_d       = 1'b0;
+    latch_last_d  = 1'b0;
     swap_d        = 1'b0;
     comp_en_d     = 1'b0;
     done_d        = 1'b0;
@@ -232,7 +231,7 @@ module sar #(
         endcase
         if (phase_d == DECIDE) begin
           sample_rise_d = !in_b_d;
-          latch_d       = (cnt_d == half_d + half_d - 1'b1);
+          latch_last_d  = (cnt_d == half_d + half_d - 1'b1);
         end
       end
       DONE: done_d = 1'b1;
@@ -240,10 +239,13 @@ module sar #(
     endcase
   end
 
-  // sample falls on the falling edge half a cycle before state B. it is the AND of two flops
-  // on opposite edges, whose changes are half a cycle apart, so it cannot glitch.
+  // sample falls on the falling edge half a cycle before state B, and latch rises on the
+  // falling edge half a cycle before the decision ends. each is the AND of two flops on
+  // opposite edges, whose changes are half a cycle apart, so neither can glitch.
   logic sample_rise;
   logic sample_keep;
+  logic latch_last;
+  logic latch_half;
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
@@ -259,7 +261,7 @@ module sar #(
       x_sel       <= SEL_NORM;
       y_sel       <= SEL_NORM;
       sample_rise <= 1'b0;
-      latch       <= 1'b0;
+      latch_last  <= 1'b0;
       swap        <= 1'b0;
       comp_en     <= 1'b0;
       done        <= 1'b0;
@@ -276,7 +278,7 @@ module sar #(
       x_sel       <= x_sel_d;
       y_sel       <= y_sel_d;
       sample_rise <= sample_rise_d;
-      latch       <= latch_d;
+      latch_last  <= latch_last_d;
       swap        <= swap_d;
       comp_en     <= comp_en_d;
       done        <= done_d;
@@ -286,14 +288,15 @@ module sar #(
   always_ff @(negedge clk or negedge run_n) begin
     if (!run_n) begin
       sample_keep <= 1'b1;
-      dec         <= 1'b0;
+      latch_half  <= 1'b0;
     end else begin
       sample_keep <= !((phase == DECIDE) && (cnt == state_cycles(trim, k) - 1'b1));
-      if (latch) dec <= cmp;
+      latch_half  <= (phase == DECIDE) && decision_end;
     end
   end
 
   assign sample = sample_rise & sample_keep;
+  assign latch  = latch_last & latch_half;
 
   assign code_x = corr_x[6:1];
   assign code_y = corr_y[6:1];

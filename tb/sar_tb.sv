@@ -31,9 +31,9 @@ module sar_tb;
   sar_env #(.NAME("flip_cmp"), .PLAN(2), .POLARITY(3'b000), .CMP_INV(1'b1))
       e_flip_cmp (.finished(finished[6]));
 
-  // longer states on the fine steps, without and with decision noise
-  sar_env #(.NAME("fine3"), .PLAN(2), .FINE_CYCLES(3)) e_extra1 (.finished(finished[7]));
-  sar_env #(.NAME("fine3_noisy"), .PLAN(2), .FINE_CYCLES(3), .CMP_NOISE(0.5e-3), .SEED(37))
+  // other state lengths, without and with decision noise
+  sar_env #(.NAME("y_fine2"), .PLAN(2), .Y_FINE_CYCLES(2)) e_extra1 (.finished(finished[7]));
+  sar_env #(.NAME("y_fine4_noisy"), .PLAN(2), .Y_FINE_CYCLES(4), .CMP_NOISE(0.5e-3), .SEED(37))
       e_extra2 (.finished(finished[8]));
 
   // the X entry flipped alone must spoil the X search and nothing else
@@ -84,7 +84,7 @@ module sar_env #(
     parameter bit          OWN_PARAMETERS = 1'b0,
     parameter logic [2:0]  POLARITY       = 3'b111,
     parameter int unsigned COARSE_CYCLES  = 2,
-    parameter int unsigned FINE_CYCLES    = 2,
+    parameter int unsigned Y_FINE_CYCLES  = 3,
     parameter real         K              = 1.0,
     parameter real         X_LSB          = 1.0e-3,
     parameter real         Y_LSB          = 1.0e-3,
@@ -107,17 +107,17 @@ module sar_env #(
   localparam real PIN_X      = 0.123;
   localparam real PIN_Y      = -0.211;
   // a state stands this long before sample falls (A) or latch rises (B)
-  localparam real A_COARSE   = (COARSE_CYCLES - 0.5) * 100.0 - 1.0;
-  localparam real B_COARSE   = (COARSE_CYCLES - 1.0) * 100.0 - 1.0;
-  localparam real A_FINE     = (FINE_CYCLES - 0.5) * 100.0 - 1.0;
-  localparam real B_FINE     = (FINE_CYCLES - 1.0) * 100.0 - 1.0;
+  localparam real T_COARSE   = (COARSE_CYCLES - 0.5) * 100.0 - 1.0;
+  localparam real T_Y_FINE   = (Y_FINE_CYCLES - 0.5) * 100.0 - 1.0;
   localparam real T_CLK      = 100.0;
   localparam int  BUDGET     = 200;
-  // X and Y: 5 coarse and 9 fine decisions; W: 6 coarse; each trim starts with 2 settling cycles
-  localparam int  DECISIONS_XY = 14;
+  // X and Y: 5 coarse and 8 tracking decisions; W: 6 coarse; each trim starts with 2 settling
+  // cycles; only the Y trim's tracking decisions take longer states
+  localparam int  DECISIONS_XY = 13;
   localparam int  DECISIONS_W  = 6;
-  localparam int  EXPECTED   = 2 + 1 + 2 * (2 + 5 * 2 * COARSE_CYCLES + 9 * 2 * FINE_CYCLES)
-                               + 2 + 6 * 2 * COARSE_CYCLES;
+  localparam int  EXPECTED   = 2 + 1 + (2 + 13 * 2 * COARSE_CYCLES)
+                               + (2 + 5 * 2 * COARSE_CYCLES + 8 * 2 * Y_FINE_CYCLES)
+                               + (2 + 6 * 2 * COARSE_CYCLES);
   localparam int  MAX_MSG    = 20;
 
   integer fails = 0, reset_unknowns = 0, cases = 0, misses = 0, msgs = 0, unknown_msgs = 0;
@@ -159,7 +159,7 @@ module sar_env #(
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end else begin : g_dut
-    sar #(.POLARITY(POLARITY), .COARSE_CYCLES(COARSE_CYCLES), .FINE_CYCLES(FINE_CYCLES)) dut (
+    sar #(.POLARITY(POLARITY), .COARSE_CYCLES(COARSE_CYCLES), .Y_FINE_CYCLES(Y_FINE_CYCLES)) dut (
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end
@@ -247,20 +247,18 @@ module sar_env #(
     endcase
   endfunction
 
-  // the search's steps in half-LSB units: binary to 1 LSB, then X and Y repeat 1 LSB and track
-  // in half LSBs, W ends with half an LSB
+  // the search's steps in half-LSB units: binary to 1 LSB, then X and Y track in half LSBs,
+  // W ends with half an LSB
   function automatic int step_of(input int t, input int k);
-    if (k < 5) return 32 >> k;
-    if (k == 5) return (t == 2) ? 1 : 2;
-    return 1;
+    return (k < 5) ? 32 >> k : 1;
   endfunction
 
   function automatic int last_decisions(input int t);
     return (t == 2) ? DECISIONS_W : DECISIONS_XY;
   endfunction
 
-  function automatic bit is_fine(input int t, input int k);
-    return t != 2 && k >= 5;
+  function automatic bit is_long(input int t, input int k);
+    return t == 1 && k >= 5;
   endfunction
 
   bit          checking = 0;
@@ -282,7 +280,7 @@ module sar_env #(
     if (s < 0 || s % 2 == 1)
       fail($sformatf("sample fell outside a state A (x_sel %b y_sel %b swap %b)", x_sel, y_sel, swap));
     if (!comp_en) fail("sample fell with comp_en low");
-    need = (t >= 0 && is_fine(t, decisions[t])) ? A_FINE : A_COARSE;
+    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_FINE : T_COARSE;
     if ($realtime - t_mux < need)
       fail($sformatf("state A stood %0.0f ns before sample fell", $realtime - t_mux));
     if ($realtime - t_code < need)
@@ -304,7 +302,7 @@ module sar_env #(
                      x_sel, y_sel, swap));
     if (sample) fail("latch rose while sampling");
     if (!comp_en) fail("latch rose with comp_en low");
-    need = (t >= 0 && is_fine(t, decisions[t])) ? B_FINE : B_COARSE;
+    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_FINE : T_COARSE;
     if ($realtime - t_mux < need)
       fail($sformatf("state B stood %0.0f ns before latch rose", $realtime - t_mux));
     if ({code_w, code_y, code_x} !== codes_a || {half_w, half_y, half_x} !== halves_a)
@@ -626,10 +624,10 @@ module sar_env #(
         for (v = -34.0; v <= 34.0; v = v + 0.25) search(-2.1, v, 0.4);
         for (v = -34.0; v <= 34.0; v = v + 0.25) search(0.9, -1.6, v);
 
-        // bias_ok up to 5 us after the release of reset
+        // bias_ok up to 4.5 us after the release of reset (the budget leaves 4.7 us)
         search(5.5, -9.25, 14.0, 1);
         search(-5.5, 9.0, -14.0, 17);
-        search(21.0, -13.0, 6.6, 50);
+        search(21.0, -13.0, 6.6, 45);
 
         // bias_ok dropped in the Y trim, a 20 ns glitch in the X trim, rst_n in the output trim
         interrupt(7.0, -11.0, 2.5, 60, 1000.0, 0);

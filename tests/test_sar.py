@@ -13,13 +13,32 @@ DECK = CASES / "sar_cosim.sp"
 VVP_IN_DECK = '"$ROOT/build/sar.vvp"'
 
 # The decisions that the deck's cmp source gives, one list a trim, in order.
-DECISIONS = {"x": [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0],
-             "y": [0, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0],
+DECISIONS = {"x": [1, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0],
+             "y": [0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0],
              "w": [1, 0, 0, 1, 1, 1]}
 TRIMS = ["x", "y", "w"]
 CLOCK_NS = 100.0
-FIRST_CYCLE = {"x": 5, "y": 63, "w": 121}  # each trim's first decision, four cycles a decision
-DONE_CYCLE = 145  # rising edges from the release of reset to the one that raises done
+DONE_CYCLE = 153  # rising edges from the release of reset to the one that raises done
+
+
+def schedule():
+    """(trim, index, first cycle, cycles a state) of every decision: two cycles a state, three
+    for the Y trim's tracking; each trim starts two cycles after the last one ends."""
+    out, cycle = [], 5
+    for trim in TRIMS:
+        for j in range(len(DECISIONS[trim])):
+            state = 3 if trim == "y" and j >= 5 else 2
+            out.append((trim, j, cycle, state))
+            cycle += 2 * state
+        cycle += 2
+    return out
+
+
+def test_schedule():
+    first = {trim: cycle for trim, j, cycle, _ in schedule() if j == 0}
+    assert first == {"x": 5, "y": 59, "w": 129}
+    trim, j, cycle, state = schedule()[-1]
+    assert (trim, j) == ("w", 5) and cycle + 2 * state == DONE_CYCLE
 CMP_SOURCE = "CMP_SOURCE"
 
 # Mux selects as numbers, one-hot {neg 8, pos 4, zero 2, norm 1}: (x, y) in states A and B.
@@ -82,18 +101,18 @@ def steps(trim):
     """The search's steps in half-LSB units."""
     if trim == "w":
         return [32, 16, 8, 4, 2, 1]
-    return [32, 16, 8, 4, 2, 2] + [1] * 8
+    return [32, 16, 8, 4, 2] + [1] * 8
 
 
 def expected_corrections(trim, decisions):
     """The correction (2 x code + half unit) during each decision and the final one: steps up
     on a 1 (the default table), clipped to 0..127; X and Y end on the rounded mean of their
-    last eight corrections."""
+    eight tracking corrections."""
     corr, during, tracked = 64, [], []
     for k, (step, up) in enumerate(zip(steps(trim), decisions, strict=True)):
         during.append(corr)
         corr = min(127, corr + step) if up else max(0, corr - step)
-        if k >= 6:
+        if k >= 5:
             tracked.append(corr)
     if trim != "w":
         corr = (sum(tracked) + 4) // 8
@@ -105,11 +124,11 @@ def test_expected_corrections():
     assert during == [64, 96, 112, 104, 108, 106] and final == 105
     during, final = expected_corrections("w", [0, 0, 0, 0, 0, 0])
     assert during == [64, 32, 16, 8, 4, 2] and final == 1
-    during, final = expected_corrections("x", [1] * 14)
+    during, final = expected_corrections("x", [1] * 13)
     assert during[:7] == [64, 96, 112, 120, 124, 126, 127] and final == 127
-    # tracking between 64 and 65 averages to 64.5 and rounds up
-    during, final = expected_corrections("y", [1, 0, 0, 0, 0, 0] + [1, 0] * 4)
-    assert during[5:8] == [66, 64, 65] and final == 65
+    # tracking between 65 and 66 averages to 65.5 and rounds up
+    during, final = expected_corrections("y", [1, 0, 0, 0, 0] + [0, 1] * 4)
+    assert during[4:7] == [68, 66, 65] and final == 66
     with pytest.raises(ValueError):
         expected_corrections("x", [1] * 6)
 
@@ -118,13 +137,13 @@ def cmp_source(vdd_name="vdd"):
     """The deck's cmp source: each decision's level from 10 ns after its first edge."""
     points = ["0n 0"]
     level = 0
-    for trim in TRIMS:
-        for k, up in enumerate(DECISIONS[trim]):
-            t = 350.5 + (FIRST_CYCLE[trim] + 4 * k - 1) * CLOCK_NS + 10.0
-            if up != level:
-                points += [f"{t:.1f}n {'{' + vdd_name + '}' if level else 0}",
-                           f"{t + 1.0:.1f}n {'{' + vdd_name + '}' if up else 0}"]
-                level = up
+    for trim, j, cycle, _ in schedule():
+        up = DECISIONS[trim][j]
+        t = 350.5 + (cycle - 1) * CLOCK_NS + 10.0
+        if up != level:
+            points += [f"{t:.1f}n {'{' + vdd_name + '}' if level else 0}",
+                       f"{t + 1.0:.1f}n {'{' + vdd_name + '}' if up else 0}"]
+            level = up
     return "vcmp cmp 0 pwl(" + " ".join(points) + ")"
 
 
@@ -221,9 +240,9 @@ def test_sar_cosim(tmp_path):
     assert not errors, "\n".join(errors[:20])
 
     per_decision = ["xsel_a", "ysel_a", "flags_a", "flags_c2a", "flags_c2b", "xsel_b", "ysel_b",
-                    "flags_b", "flags_l", "corr_x", "corr_y", "corr_w", "ends"]
+                    "flags_b", "flags_b2", "flags_l", "corr_x", "corr_y", "corr_w", "ends"]
     names = ["t_release_ns", "t_first_edge_ns", "t_done_ns"]
-    names += [f"{name}_{k}" for k in range(34) for name in per_decision]
+    names += [f"{name}_{k}" for k in range(len(schedule())) for name in per_decision]
     names += [f"{name}_final" for name in ["corr_x", "corr_y", "corr_w", "xsel", "ysel", "flags", "ends"]]
     values = figures(log, names)
 
@@ -232,7 +251,7 @@ def test_sar_cosim(tmp_path):
         assert abs(value - round(value)) < 1e-3, f"{name} = {value}: a bridge output is not at a rail"
         return int(round(value))
 
-    # done rises on the 145th rising clock edge after the release of reset.
+    # done rises on the 153rd rising clock edge after the release of reset.
     release, edge1, done = values["t_release_ns"], values["t_first_edge_ns"], values["t_done_ns"]
     assert 0 < edge1 - release < CLOCK_NS
     cycle = math.floor((done - edge1) / CLOCK_NS) + 1
@@ -240,26 +259,25 @@ def test_sar_cosim(tmp_path):
     assert 0 < done - (edge1 + (DONE_CYCLE - 1) * CLOCK_NS) < 10, "done is not a bridge delay after its edge"
 
     finals = {t: expected_corrections(t, DECISIONS[t])[1] for t in TRIMS}
-    k = 0
-    for n, trim in enumerate(TRIMS):
+    for k, (trim, j, _, _) in enumerate(schedule()):
+        n = TRIMS.index(trim)
         during, _ = expected_corrections(trim, DECISIONS[trim])
-        for j in range(len(DECISIONS[trim])):
-            where = f"trim {trim} decision {j}"
-            # the trial of this decision in the trim searched, finals before it, 64 after it
-            for i, other in enumerate(TRIMS):
-                want = during[j] if other == trim else finals[other] if i < n else 64
-                assert number(f"corr_{other}_{k}") == want, f"{where}: corr_{other}"
-            (xa, ya), (xb, yb) = SELECTS[trim]
-            assert (number(f"xsel_a_{k}"), number(f"ysel_a_{k}")) == (xa, ya), f"{where}: state A"
-            assert (number(f"xsel_b_{k}"), number(f"ysel_b_{k}")) == (xb, yb), f"{where}: state B"
-            swap = SWAP if trim == "w" else 0
-            assert number(f"flags_a_{k}") == COMP_EN | SAMPLE, f"{where}: sampling in state A"
-            assert number(f"flags_c2a_{k}") == COMP_EN | SAMPLE, f"{where}: sample before the falling edge"
-            assert number(f"flags_c2b_{k}") == COMP_EN, f"{where}: sample after the falling edge"
-            assert number(f"flags_b_{k}") == COMP_EN | swap, f"{where}: state B"
-            assert number(f"flags_l_{k}") == COMP_EN | swap | LATCH, f"{where}: latched"
-            assert number(f"ends_{k}") == 0, f"{where}: done, sat"
-            k += 1
+        where = f"trim {trim} decision {j}"
+        # the trial of this decision in the trim searched, finals before it, 64 after it
+        for i, other in enumerate(TRIMS):
+            want = during[j] if other == trim else finals[other] if i < n else 64
+            assert number(f"corr_{other}_{k}") == want, f"{where}: corr_{other}"
+        (xa, ya), (xb, yb) = SELECTS[trim]
+        assert (number(f"xsel_a_{k}"), number(f"ysel_a_{k}")) == (xa, ya), f"{where}: state A"
+        assert (number(f"xsel_b_{k}"), number(f"ysel_b_{k}")) == (xb, yb), f"{where}: state B"
+        swap = SWAP if trim == "w" else 0
+        assert number(f"flags_a_{k}") == COMP_EN | SAMPLE, f"{where}: sampling in state A"
+        assert number(f"flags_c2a_{k}") == COMP_EN | SAMPLE, f"{where}: sample before the falling edge"
+        assert number(f"flags_c2b_{k}") == COMP_EN, f"{where}: sample after the falling edge"
+        assert number(f"flags_b_{k}") == COMP_EN | swap, f"{where}: state B"
+        assert number(f"flags_b2_{k}") == COMP_EN | swap, f"{where}: before the falling edge"
+        assert number(f"flags_l_{k}") == COMP_EN | swap | LATCH, f"{where}: latched"
+        assert number(f"ends_{k}") == 0, f"{where}: done, sat"
 
     for trim in TRIMS:
         assert number(f"corr_{trim}_final") == finals[trim], f"final correction of {trim}"

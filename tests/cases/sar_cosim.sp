@@ -4,10 +4,11 @@ sar_cosim: the search logic in ngspice through d_cosim, driven by voltage source
 * CMP_SOURCE from its list of decisions; it computes the trials and codes that these give and
 * the cycle at which done rises, and holds the printed values to them. Time points: the first
 * rising clock edge after the release is at 350.5 ns (cycle 1); cycle n's rising edge is at
-* 350.5 ns + (n - 1) x 100 ns. A decision takes four cycles (two in state A, two in state B):
-* the X trim's 14 decisions start at cycle 5, the Y trim's 14 at 63, the W trim's 6 at 121, and
-* done rises at 145. The cmp level for a decision is set 10 ns after its first edge, and the
-* logic registers it on the falling edge in its fourth cycle.
+* 350.5 ns + (n - 1) x 100 ns. A decision takes two cycles in state A and two in state B,
+* except the Y trim's eight tracking decisions, which take three and three: the X trim's 13
+* decisions start at cycle 5, the Y trim's 13 at 59 (its tracking at 79), the W trim's 6 at 129,
+* and done rises at 153. The cmp level for a decision is set 10 ns after its first edge, and the
+* logic reads it at the rising edge that ends the decision.
 
 .param vdd = 1.8
 
@@ -36,7 +37,7 @@ bends ends 0 v = (v(done) + 2*v(sat)) / {vdd}
 
 .control
 save corrx corry corrw xsel ysel flags ends done rst_n clk half
-tran 0.5n 15.5u 0 0.5n
+tran 0.5n 16.3u 0 0.5n
 
 unlet t_release
 meas tran t_release when v(rst_n)=v(half) rise=1
@@ -52,23 +53,31 @@ meas tran t_done when v(done)=v(half) rise=1
 let t_done_ns = t_done * 1e9
 echo "t_done_ns = $&t_done_ns"
 
-* Decision k (0 to 33: X 0..13, Y 14..27, W 28..33) starts at cycle p; read in its first
-* cycle (state A, sampling), in the second a quarter and three quarters through (sample falls
-* at the falling edge), in the third (state B, codes), and in the fourth (latched).
+* Decision k (0 to 31: X 0..12, Y 13..25, W 26..31) starts at cycle p with h cycles a state;
+* read in its first cycle (state A, sampling), in state A's last cycle a quarter and three
+* quarters through (sample falls at the falling edge), in state B's first cycle (codes), and in
+* state B's last cycle a quarter through (not yet latched) and three quarters through (latched).
 let k = 0
-while k < 34
+while k < 32
   let p = 5 + 4 * k
-  if k > 13
-    let p = 63 + 4 * (k - 14)
+  let h = 2
+  if k > 12
+    let p = 59 + 4 * (k - 13)
   end
-  if k > 27
-    let p = 121 + 4 * (k - 28)
+  if k > 17
+    let p = 79 + 6 * (k - 18)
+    let h = 3
+  end
+  if k > 25
+    let p = 129 + 4 * (k - 26)
+    let h = 2
   end
   let ta = 350.5n + (p - 1) * 100n + 50n
-  let tc2a = 350.5n + p * 100n + 25n
-  let tc2b = 350.5n + p * 100n + 75n
-  let tb = 350.5n + (p + 1) * 100n + 50n
-  let tl = 350.5n + (p + 2) * 100n + 75n
+  let tc2a = 350.5n + (p + h - 2) * 100n + 25n
+  let tc2b = 350.5n + (p + h - 2) * 100n + 75n
+  let tb = 350.5n + (p + h - 1) * 100n + 50n
+  let tb2 = 350.5n + (p + 2 * h - 2) * 100n + 25n
+  let tl = 350.5n + (p + 2 * h - 2) * 100n + 75n
   unlet va
   meas tran va find v(xsel) at=$&ta
   echo "xsel_a_$&k = $&va"
@@ -94,6 +103,9 @@ while k < 34
   meas tran va find v(flags) at=$&tb
   echo "flags_b_$&k = $&va"
   unlet va
+  meas tran va find v(flags) at=$&tb2
+  echo "flags_b2_$&k = $&va"
+  unlet va
   meas tran va find v(flags) at=$&tl
   echo "flags_l_$&k = $&va"
   unlet va
@@ -111,8 +123,8 @@ while k < 34
   let k = k + 1
 end
 
-* After done (cycle 148).
-let tf = 350.5n + 147 * 100n + 50n
+* After done (cycle 156).
+let tf = 350.5n + 155 * 100n + 50n
 unlet va
 meas tran va find v(corrx) at=$&tf
 echo "corr_x_final = $&va"
