@@ -281,7 +281,48 @@ def post_startup(d):
     _emit("bias_ua", ib[-1] * 1e6, "%.5g")
 
 
-POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup}
+SETTLE_TRIMS = ("x", "y", "w")       # three states each: A, B, A
+SETTLE_TIMES_NS = (100, 150, 200, 300, 400)
+SETTLE_WINDOW_S = 100e-9             # the settled value is the mean of a state's last 100 ns
+
+
+def settle_errors(t, w, state_s, times_s, window_s=SETTLE_WINDOW_S):
+    """Errors of w after each change of state against the settled value of the state
+    it enters. States are state_s long, three a trim (A, B, A) in SETTLE_TRIMS order.
+    Returns {(trim, "ab" or "ba"): [w(change + x) - settled for x in times_s]}."""
+    if state_s < 1e-6 - 1e-12:
+        raise MeasureError(f"a state of {state_s:g} s is shorter than 1 us")
+    if any(not 0 < x < state_s - window_s for x in times_s):
+        raise MeasureError("an instant falls outside its state's unsettled part")
+    out = {}
+    for k, trim in enumerate(SETTLE_TRIMS):
+        for change, state in (("ab", 3 * k + 1), ("ba", 3 * k + 2)):
+            start = state * state_s
+            end = start + state_s
+            settled = window_mean(t, w, end - window_s, end)
+            out[(trim, change)] = [interp(t, w, start + x) - settled for x in times_s]
+    return out
+
+
+def post_settle(d):
+    """settle: W after each trim's state changes against its settled value, in mV."""
+    t, (w,) = read_wrdata(os.path.join(d, "settle_w.txt"), 1)
+    state_ns, sample_ns, latch_ns = read_marks(os.path.join(d, "settle_marks.txt"), 3)
+    errs = settle_errors(t, w, state_ns * 1e-9, [x * 1e-9 for x in SETTLE_TIMES_NS])
+    for (trim, change), e in errs.items():
+        for x, v in zip(SETTLE_TIMES_NS, e):
+            _emit(f"{trim}_{change}_{x}ns_mv", 1e3 * v, "%.4f")
+    at_latch = settle_errors(t, w, state_ns * 1e-9, [latch_ns * 1e-9])
+    at_sample = settle_errors(t, w, state_ns * 1e-9, [sample_ns * 1e-9])
+    latch = abs(worst(at_latch[(trim, "ab")][0] for trim in SETTLE_TRIMS))
+    sample = abs(worst(at_sample[(trim, "ba")][0] for trim in SETTLE_TRIMS))
+    _emit("latch_err_mv", 1e3 * latch, "%.4f")
+    _emit("sample_err_mv", 1e3 * sample, "%.4f")
+    _emit("settle_err_mv", 1e3 * max(latch, sample), "%.4f")
+
+
+POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup,
+         "settle": post_settle}
 
 
 def main(argv):

@@ -233,7 +233,7 @@ def test_post_drift_prints_figures(tmp_path):
 
 
 def test_post_missing_files_fail(tmp_path):
-    for bench in ("cal", "grid", "drift", "startup"):
+    for bench in ("cal", "grid", "drift", "startup", "settle"):
         r = run_post(bench, tmp_path)
         assert r.returncode != 0
         assert r.stdout.strip() == ""
@@ -322,3 +322,80 @@ def test_grid_stim_unknown_name_fails():
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert r.stdout == ""
+
+
+def settle_record(amplitudes, levels, state=1e-6, tau=50e-9, step=1e-9):
+    """W over nine states: levels[k] settled, plus amplitudes[k]*exp(-t/tau) after
+    state k's start. Each change lands one step after the state's start, as a real
+    edge does, so the sample at a state's end still belongs to it."""
+    n = int(round((9 * state + 10e-9) / step))
+    t = [k * step for k in range(n + 1)]
+    w = []
+    for x in t:
+        k = min(max(int((x - step / 2) / state), 0), 8)
+        w.append(levels[k] + amplitudes[k] * math.exp(-(x - k * state) / tau))
+    return t, w
+
+
+SETTLE_LEVELS = [0.3e-3, -0.2e-3, 0.3e-3, 0.5e-3, -0.6e-3, 0.5e-3, 0.1e-3, 0.2e-3, 0.1e-3]
+
+
+def test_settle_errors_known():
+    # A, B, A per trim; distinct amplitudes on every change so a swapped state shows
+    amps = [0, 1e-3, -2e-3, 0, 3e-3, -4e-3, 0, 5e-3, -6e-3]
+    t, w = settle_record(amps, SETTLE_LEVELS)
+    errs = measure.settle_errors(t, w, 1e-6, [100e-9, 200e-9])
+    decay = [math.exp(-2), math.exp(-4)]
+    for trim, (ab, ba) in zip("xyw", ((1e-3, -2e-3), (3e-3, -4e-3), (5e-3, -6e-3))):
+        assert errs[(trim, "ab")] == pytest.approx([ab * d for d in decay], rel=1e-3)
+        assert errs[(trim, "ba")] == pytest.approx([ba * d for d in decay], rel=1e-3)
+
+
+@pytest.mark.parametrize("worst_state", [1, 7])
+def test_post_settle_worst_both_orders(tmp_path, worst_state):
+    amps = [0, 1e-3, 2e-3, 0, 1e-3, -2e-3, 0, 1e-3, 2e-3]
+    amps[worst_state] = -8e-3
+    t, w = settle_record(amps, SETTLE_LEVELS)
+    write_wrdata(tmp_path / "settle_w.txt", t, w)
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    r = run_post("settle", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["latch_err_mv"]) == pytest.approx(8 * math.exp(-2), rel=2e-3)
+    assert float(vals["sample_err_mv"]) == pytest.approx(2 * math.exp(-3), rel=2e-3)
+    assert float(vals["settle_err_mv"]) == pytest.approx(8 * math.exp(-2), rel=2e-3)
+    trim = "xyw"[worst_state // 3]
+    assert float(vals[f"{trim}_ab_100ns_mv"]) == pytest.approx(-8 * math.exp(-2), rel=2e-3)
+    assert float(vals["y_ba_400ns_mv"]) == pytest.approx(-2 * math.exp(-8), abs=2e-4)
+
+
+def test_post_settle_sample_instant_counts(tmp_path):
+    amps = [0, 1e-3, 2e-3, 0, 1e-3, -9e-3, 0, 1e-3, 2e-3]
+    t, w = settle_record(amps, SETTLE_LEVELS)
+    write_wrdata(tmp_path / "settle_w.txt", t, w)
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    r = run_post("settle", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["sample_err_mv"]) == pytest.approx(9 * math.exp(-3), rel=2e-3)
+    assert float(vals["settle_err_mv"]) == pytest.approx(9 * math.exp(-3), rel=2e-3)
+
+
+@pytest.mark.parametrize("marks", ["1000 150\n", "1000 150 x\n", "500 150 100\n", "1000 150 950\n"])
+def test_post_settle_bad_marks_fail(tmp_path, marks):
+    t, w = settle_record([0] * 9, SETTLE_LEVELS)
+    write_wrdata(tmp_path / "settle_w.txt", t, w)
+    (tmp_path / "settle_marks.txt").write_text(marks)
+    r = run_post("settle", tmp_path)
+    assert r.returncode != 0
+    assert "err_mv" not in r.stdout
+
+
+def test_post_settle_short_record_fails(tmp_path):
+    t, w = settle_record([0] * 9, SETTLE_LEVELS)
+    n = len(t) * 8 // 9
+    write_wrdata(tmp_path / "settle_w.txt", t[:n], w[:n])
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    r = run_post("settle", tmp_path)
+    assert r.returncode != 0
+    assert r.stdout.strip() == ""
