@@ -284,6 +284,7 @@ def post_startup(d):
 SETTLE_TRIMS = ("x", "y", "w")       # three states each: A, B, A
 SETTLE_TIMES_NS = (100, 150, 200, 300, 400)
 SETTLE_WINDOW_S = 100e-9             # the settled value is the mean of a state's last 100 ns
+SETTLE_TOL_V = 0.1e-3                # settle_ns: the latest entry into +/-0.1 mV of it
 
 
 def settle_errors(t, w, state_s, times_s, window_s=SETTLE_WINDOW_S):
@@ -304,6 +305,26 @@ def settle_errors(t, w, state_s, times_s, window_s=SETTLE_WINDOW_S):
     return out
 
 
+def settle_within(t, w, start, end, settled, tol):
+    """Time after start from which |w - settled| stays within tol up to end; the last
+    crossing out of the band is interpolated."""
+    if not end > start:
+        raise MeasureError("empty settling window")
+    pts = [(start, interp(t, w, start))] + [(a, b) for a, b in zip(t, w) if start < a < end]
+    pts.append((end, interp(t, w, end)))
+    last = None
+    for k, (a, b) in enumerate(pts):
+        if abs(b - settled) > tol:
+            last = k
+    if last is None:
+        return 0.0
+    if last == len(pts) - 1:
+        raise MeasureError("not settled by the end of the state")
+    (t0, v0), (t1, v1) = pts[last], pts[last + 1]
+    e0, e1 = abs(v0 - settled), abs(v1 - settled)
+    return t0 + (t1 - t0) * (e0 - tol) / (e0 - e1) - start
+
+
 def post_settle(d):
     """settle: W after each trim's state changes against its settled value, in mV."""
     t, (w,) = read_wrdata(os.path.join(d, "settle_w.txt"), 1)
@@ -319,6 +340,15 @@ def post_settle(d):
     _emit("latch_err_mv", 1e3 * latch, "%.4f")
     _emit("sample_err_mv", 1e3 * sample, "%.4f")
     _emit("settle_err_mv", 1e3 * max(latch, sample), "%.4f")
+    state = state_ns * 1e-9
+    times = []
+    for k in range(len(SETTLE_TRIMS)):
+        for s in (3 * k + 1, 3 * k + 2):
+            start, end = s * state, (s + 1) * state
+            settled = window_mean(t, w, end - SETTLE_WINDOW_S, end)
+            times.append(settle_within(t, w, start, end - SETTLE_WINDOW_S, settled,
+                                       SETTLE_TOL_V))
+    _emit("settle_ns", 1e9 * max(times), "%.1f")
 
 
 POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup,

@@ -399,3 +399,28 @@ def test_post_settle_short_record_fails(tmp_path):
     r = run_post("settle", tmp_path)
     assert r.returncode != 0
     assert r.stdout.strip() == ""
+
+
+def test_settle_within_known():
+    t, w = sampled(lambda x: 1e-3 * math.exp(-x / 40e-9), 0.0, 1e-6, 10001)
+    x = measure.settle_within(t, w, 0.0, 0.9e-6, 0.0, 0.1e-3)
+    assert x == pytest.approx(40e-9 * math.log(10), rel=1e-3)
+    # a later excursion sets the time
+    t, w = sampled(lambda x: 1e-3 * math.exp(-x / 40e-9) + (0.3e-3 if 500e-9 < x < 520e-9 else 0),
+                   0.0, 1e-6, 10001)
+    assert measure.settle_within(t, w, 0.0, 0.9e-6, 0.0, 0.1e-3) == pytest.approx(520e-9, abs=0.2e-9)
+    assert measure.settle_within(t, w, 600e-9, 0.9e-6, 0.0, 0.1e-3) == 0.0
+    with pytest.raises(MeasureError):
+        measure.settle_within(t, w, 0.0, 0.9e-6, 1e-3, 0.1e-3)
+
+
+def test_post_settle_settling_time(tmp_path):
+    # the slowest change: 8 mV decaying with 50 ns, into 0.1 mV after 50*ln(80) ns
+    amps = [0, 1e-3, 2e-3, 0, 8e-3, -2e-3, 0, 1e-3, 2e-3]
+    t, w = settle_record(amps, SETTLE_LEVELS)
+    write_wrdata(tmp_path / "settle_w.txt", t, w)
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    r = run_post("settle", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["settle_ns"]) == pytest.approx(50 * math.log(80), abs=1.5)

@@ -247,3 +247,49 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   10 ns step ceiling (the model bench's). The cal and grid benches keep their
   staircase for CI's time; their nonlinearity figures read up to about
   0.07 %FS high.
+
+## X converter: W still moving at the comparator's instants
+- Failed: the settle bench (extracted core, codes 32, no mismatch) reads W
+  0.29 / 0.57 / 0.31 / 0.79 mV off its settled value at the sampling instant
+  (150 ns into state A) at tt / ss / ff / ss with low passives, against 0.1 mV
+  (row latch_settling). At the latch instant (100 ns into state B) it reads
+  0.04 to 0.40 mV, because W happens to pass near its settled value there. Every
+  error above 0.1 mV comes from the Y trim's pair, X reversed between +ref and
+  -ref at Y = 0. W stays within 0.1 mV from 228 / 244 / 224 / 192 ns after the
+  change (settle_ns), and the search logic's present latch instant (200 ns into
+  state B) meets errors of 0.52 / 0.73 / 0.36 mV at tt / ss / ff.
+- Cause: when the mux reverses X, one follower's sense device turns off, and I_B
+  (I_T/3, about 5 uA) alone charges the gates of that side's feedback and fold
+  devices (two 80/4 PMOS, about 5 pF at xbp) by about 160 mV. At tt xbp rises at
+  1.5 mV/ns for 100 ns, and the side then settles in the loop of a feedback
+  device at 5 uA (unity gain at 3.5 MHz in the loops bench). While one side lags,
+  the fold's total current (29.4 uA) is 8 uA high at 20 to 30 ns and 4.7 uA low
+  at 100 ns (schematic core). With the extracted core, the log pair's gates then
+  move 33 mV in common mode, vs 17 mV, the quad sources 23 mV and the amplifier
+  inputs 12 to 14 mV. Asymmetries turn these excursions into W. The drawn core's
+  quad sources differ (sa has 56 fF to gp and gn against 32 fF at sb, and sb has
+  15 fF more to op and on), so the common-mode steps give I_A - I_B, which W
+  carries times x. The trims' half-LSB imbalance at code 32 adds dac_y's
+  x(t)*(I_A - I_B) and dac_w's offset, which the amplifier's input common mode
+  moves. Diagnostic runs of the same deck at tt with ideal stand-ins: with both
+  DACs replaced by balanced currents, the schematic core shows no error at all
+  and the extracted core 0.26 mV at 100 ns; with the quad sources' parasitics
+  also made symmetric, 0.12 mV at 150 ns. A reference for the replica of its own
+  changed nothing, and an ideal vs made it slightly worse.
+- Attempts, each in bias.spice with the X tails raised so the fold keeps I_T
+  (settle deck, extracted core, tt):
+  I_B = 2/3, 1, 4/3 and 2 I_T: the followers' worst phase margin rises from
+  48.5 to 61 to 66 deg and the error at 150 ns falls to 0.11 to 0.14 mV, but at
+  100 ns it stays at 0.35 to 0.38 mV. The sense device's Vgs and the tail's
+  saturation voltage both grow with I_B, and at ss with the input at 0.7 V the
+  tail leaves saturation: vi_x linearity at ss 0.015 -> 0.166 (2/3 I_T) and
+  0.517 %FS (I_T), core_nonlinearity at ss 0.439 -> 0.74 and 1.29 %FS (0.67 with
+  the fold current restored). A standing current through the feedback devices
+  (extra X tail and a matched sink at gp and gn, 1/3 and 2/3 I_T) lifts the
+  slow side's loop from 3.5 to 5.8 MHz but enlarges the common-mode steps (log
+  pair gates +42 mV) and the error at 100 ns (0.55 and 0.82 mV). None was kept.
+- Open: the row needs faster followers than I_B and the tail's room allow (the
+  feedback and fold devices' gate area, or a sense device with less Vgs, in the
+  drawn core), quad-source wiring balanced in layout, and the trims' code
+  imbalance. Until then the search must sample and latch at least 250 ns after
+  a change of state.
