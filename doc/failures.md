@@ -256,8 +256,8 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   0.04 to 0.40 mV, because W happens to pass near its settled value there. Every
   error above 0.1 mV comes from the Y trim's pair, X reversed between +ref and
   -ref at Y = 0. W stays within 0.1 mV from 228 / 244 / 224 / 192 ns after the
-  change (settle_ns), and the search logic's present latch instant (200 ns into
-  state B) meets errors of 0.52 / 0.73 / 0.36 mV at tt / ss / ff.
+  change (settle_ns), and at the search logic's present latch instant (200 ns
+  into state B) W is 0.26 / 0.35 / 0.18 mV off at tt / ss / ff.
 - Cause: when the mux reverses X, one follower's sense device turns off, and I_B
   (I_T/3, about 5 uA) alone charges the gates of that side's feedback and fold
   devices (two 80/4 PMOS, about 5 pF at xbp) by about 160 mV. At tt xbp rises at
