@@ -326,11 +326,14 @@ def report(d):
         emit(f"{name}_pm_deg", pm, "%.2f")
         emit(f"{name}_ugf_mhz", ugf / 1e6)
         emit(f"{name}_loop_gain_db", gain, "%.2f")
-    rows = [positive_margin(*read_loop(os.path.join(d, f"loops_replica_{k}.txt")))
-            for k in range(len(X_STATES_V))]
-    margin, peak = min(rows)
+    rows = []
+    for k in range(len(X_STATES_V)):
+        f, t = read_loop(os.path.join(d, f"loops_replica_{k}.txt"))
+        rows.append(positive_margin(f, t) + (20 * math.log10(abs(t[0])),))
+    margin, peak, gain = min(rows)
     emit("replica_margin_db", margin, "%.3f")
     emit("replica_peak_mhz", peak / 1e6)
+    emit("replica_loop_gain_db", gain, "%.3f")
 
 
 def bench():
