@@ -273,9 +273,10 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   x(t)*(I_A - I_B) and dac_w's offset, which the amplifier's input common mode
   moves. Diagnostic runs of the same deck at tt with ideal stand-ins: with both
   DACs replaced by balanced currents, the schematic core shows no error at all
-  and the extracted core 0.26 mV at 100 ns; with the quad sources' parasitics
-  also made symmetric, 0.12 mV at 150 ns. A reference for the replica of its own
-  changed nothing, and an ideal vs made it slightly worse.
+  and the extracted core 0.17 mV at 100 ns and 0.51 mV at 150 ns; with the quad
+  sources' parasitics also made symmetric, 0.26 and 0.12 mV. With I_B = 4/3 I_T
+  as well, 0.07 mV at 100 ns. A reference for the replica of its own changed
+  nothing, and an ideal vs made it slightly worse.
 - Attempts, each in bias.spice with the X tails raised so the fold keeps I_T
   (settle deck, extracted core, tt):
   I_B = 2/3, 1, 4/3 and 2 I_T: the followers' worst phase margin rises from
