@@ -7,6 +7,11 @@ rank_product calnoise: noise of a calibration decision, an estimate from .noise
 * each through a single pole (fh and fc below). The two views are 270 ns apart, far
 * beyond W's correlation time, so their variances add, and a decision compares twice
 * the offset. The comparator's own noise (comp bench, noise_uv) is not included.
+* The X and Y codes are set by the mean of eight tracking decisions, each a sign. For a
+* decision noise well above the half-LSB step, the mean of such signs has sqrt(pi/2) times
+* the noise of the mean of the values themselves, so the code's noise is the decision's
+* times sqrt(pi/2)/sqrt(8) = 0.443; at smaller noise it is less. The W code is set by
+* single decisions.
 .include $ROOT/cells/rank_product.spice
 .include $ROOT/benches/reset_logic.spice
 
@@ -79,17 +84,21 @@ foreach state 1 2 3
   let vb = mean(0.5*(gb[1,n-1] + gb[0,n-2])*df)*(n-1)
   let dn = 1000*sqrt(va + vb)/2
   let s1 = 1e9*onoise_spectrum[40]
+  let cn = 0.443*dn
   if const.st = 1
     echo "x_w_density_1mhz_nv = $&s1"
     echo "x_decision_noise_mv = $&dn"
+    echo "x_code_noise_mv = $&cn"
   end
   if const.st = 2
     echo "y_w_density_1mhz_nv = $&s1"
     echo "y_decision_noise_mv = $&dn"
+    echo "y_code_noise_mv = $&cn"
   end
   if const.st = 3
     echo "w_w_density_1mhz_nv = $&s1"
     echo "w_decision_noise_mv = $&dn"
+    echo "w_code_noise_mv = $&dn"
   end
   destroy all
   setplot const

@@ -367,15 +367,19 @@ def settle_within(t, w, start, end, settled, tol):
 def post_settle(d):
     """settle: W after each trim's state changes against its settled value, in mV."""
     t, (w,) = read_wrdata(os.path.join(d, "settle_w.txt"), 1)
-    state_ns, sample_ns, latch_ns = read_marks(os.path.join(d, "settle_marks.txt"), 3)
+    state_ns, sample_ns, latch_ns, y_sample_ns, y_latch_ns = read_marks(
+        os.path.join(d, "settle_marks.txt"), 5)
     errs = settle_errors(t, w, state_ns * 1e-9, [x * 1e-9 for x in SETTLE_TIMES_NS])
     for (trim, change), e in errs.items():
         for x, v in zip(SETTLE_TIMES_NS, e):
             _emit(f"{trim}_{change}_{x}ns_mv", 1e3 * v, "%.4f")
-    at_latch = settle_errors(t, w, state_ns * 1e-9, [latch_ns * 1e-9])
-    at_sample = settle_errors(t, w, state_ns * 1e-9, [sample_ns * 1e-9])
-    latch = abs(worst(at_latch[(trim, "ab")][0] for trim in SETTLE_TRIMS))
-    sample = abs(worst(at_sample[(trim, "ba")][0] for trim in SETTLE_TRIMS))
+    # the Y trim's tracking decisions take longer states than every other decision
+    latch_at = {"x": latch_ns, "y": y_latch_ns, "w": latch_ns}
+    sample_at = {"x": sample_ns, "y": y_sample_ns, "w": sample_ns}
+    latch = abs(worst(settle_errors(t, w, state_ns * 1e-9, [latch_at[trim] * 1e-9])[(trim, "ab")][0]
+                      for trim in SETTLE_TRIMS))
+    sample = abs(worst(settle_errors(t, w, state_ns * 1e-9, [sample_at[trim] * 1e-9])[(trim, "ba")][0]
+                       for trim in SETTLE_TRIMS))
     _emit("latch_err_mv", 1e3 * latch, "%.4f")
     _emit("sample_err_mv", 1e3 * sample, "%.4f")
     _emit("settle_err_mv", 1e3 * max(latch, sample), "%.4f")

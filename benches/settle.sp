@@ -4,21 +4,29 @@ rank_product settle: W at the comparator's sample and latch instants against its
 * each, three a trim: A, B, A for the X trim (X zero, Y +ref and -ref), the Y trim
 * (Y zero, X +ref and -ref) and the output trim (X = Y = 0, swap 0 and 1). sample
 * rises with each state A and falls sample_ns into it; latch rises latch_ns into
-* each state B and falls at its end. The post script compares W after each change
-* with the mean of the state's last 100 ns.
+* each state B and falls at its end. The Y trim's instants are y_sample_ns and
+* y_latch_ns, those of its tracking decisions, whose states are three cycles long.
+* The post script compares W after each change with the mean of the state's last
+* 100 ns.
 .include $ROOT/cells/rank_product.spice
 
 .param state_ns=1000
 .param sample_ns=150
-.param latch_ns=100
+.param latch_ns=150
+.param y_sample_ns=250
+.param y_latch_ns=250
 .param ts={state_ns*1n}
 .param tsa={sample_ns*1n}
 .param tla={latch_ns*1n}
+.param tsy={y_sample_ns*1n}
+.param tly={y_latch_ns*1n}
 .param te=1n
 * the timing, read back in .control
 vpst pst 0 {state_ns}
 vpsa psa 0 {sample_ns}
 vpla pla 0 {latch_ns}
+vpsy psy 0 {y_sample_ns}
+vply ply 0 {y_latch_ns}
 
 .option trtol=1
 vsup vdd 0 {vdd}
@@ -53,12 +61,14 @@ vsw dsw 0 pwl(0 0 {7*ts} 0 {7*ts+te} {vdd} {8*ts} {vdd} {8*ts+te} 0)
 * sample: high from each state A's start to sample_ns into it
 vsa dsa 0 pwl(0 {vdd} {tsa} {vdd} {tsa+te} 0
 + {2*ts} 0 {2*ts+te} {vdd} {2*ts+tsa} {vdd} {2*ts+tsa+te} 0
-+ {3*ts} 0 {3*ts+te} {vdd} {3*ts+tsa} {vdd} {3*ts+tsa+te} 0
-+ {5*ts} 0 {5*ts+te} {vdd} {5*ts+tsa} {vdd} {5*ts+tsa+te} 0
++ {3*ts} 0 {3*ts+te} {vdd} {3*ts+tsy} {vdd} {3*ts+tsy+te} 0
++ {5*ts} 0 {5*ts+te} {vdd} {5*ts+tsy} {vdd} {5*ts+tsy+te} 0
 + {6*ts} 0 {6*ts+te} {vdd} {6*ts+tsa} {vdd} {6*ts+tsa+te} 0
 + {8*ts} 0 {8*ts+te} {vdd} {8*ts+tsa} {vdd} {8*ts+tsa+te} 0)
-* latch: high from latch_ns into each state B to its end
-vla dla 0 pulse(0 {vdd} {ts+tla} {te} {te} {ts-tla-te} {3*ts})
+* latch: high from latch_ns (y_latch_ns) into each state B to its end
+vla dla 0 pwl(0 0 {ts+tla} 0 {ts+tla+te} {vdd} {2*ts} {vdd} {2*ts+te} 0
++ {4*ts+tly} 0 {4*ts+tly+te} {vdd} {5*ts} {vdd} {5*ts+te} 0
++ {7*ts+tla} 0 {7*ts+tla+te} {vdd} {8*ts} {vdd} {8*ts+te} 0)
 rxs0 xs0 0 1k
 rxs1 dxs1 xs1 1k
 rxs2 dxs2 xs2 1k
@@ -94,17 +104,19 @@ rhy hy 0 1k
 rhw hw 0 1k
 
 .control
-save v(wp) v(wn) v(pst) v(psa) v(pla) @m.xdut.xfront.xbias.xmty1.msky130_fd_pr__nfet_01v8[id] vsup#branch
+save v(wp) v(wn) v(pst) v(psa) v(pla) v(psy) v(ply) @m.xdut.xfront.xbias.xmty1.msky130_fd_pr__nfet_01v8[id] vsup#branch
 op
 let state_ns = v(pst)
 let sample_ns = v(psa)
 let latch_ns = v(pla)
+let y_sample_ns = v(psy)
+let y_latch_ns = v(ply)
 let tstop = 9e-9*state_ns + 10n
 let idd = -1e6*i(vsup)
 let ib = 1e6*@m.xdut.xfront.xbias.xmty1.msky130_fd_pr__nfet_01v8[id]
 echo "idd_ua = $&idd"
 echo "bias_ua = $&ib"
-echo "$&state_ns $&sample_ns $&latch_ns" > settle_marks.txt
+echo "$&state_ns $&sample_ns $&latch_ns $&y_sample_ns $&y_latch_ns" > settle_marks.txt
 tran 0.5n $&tstop 0 2n
 let w = v(wp) - v(wn)
 set wr_singlescale

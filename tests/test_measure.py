@@ -395,7 +395,7 @@ def test_post_settle_worst_both_orders(tmp_path, worst_state):
     amps[worst_state] = -8e-3
     t, w = settle_record(amps, SETTLE_LEVELS)
     write_wrdata(tmp_path / "settle_w.txt", t, w)
-    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100 150 100\n")
     r = run_post("settle", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
@@ -411,7 +411,7 @@ def test_post_settle_sample_instant_counts(tmp_path):
     amps = [0, 1e-3, 2e-3, 0, 1e-3, -9e-3, 0, 1e-3, 2e-3]
     t, w = settle_record(amps, SETTLE_LEVELS)
     write_wrdata(tmp_path / "settle_w.txt", t, w)
-    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100 150 100\n")
     r = run_post("settle", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
@@ -419,7 +419,22 @@ def test_post_settle_sample_instant_counts(tmp_path):
     assert float(vals["settle_err_mv"]) == pytest.approx(9 * math.exp(-3), rel=2e-3)
 
 
-@pytest.mark.parametrize("marks", ["1000 150\n", "1000 150 x\n", "500 150 100\n", "1000 150 950\n"])
+def test_post_settle_y_instants(tmp_path):
+    # the Y trim's pair read at its own, later instants: 250 ns, where a 9 mV change is
+    # 9*exp(-5); the other pairs at 150 ns
+    amps = [0, 1e-3, 2e-3, 0, 9e-3, -9e-3, 0, 1e-3, 2e-3]
+    t, w = settle_record(amps, SETTLE_LEVELS)
+    write_wrdata(tmp_path / "settle_w.txt", t, w)
+    (tmp_path / "settle_marks.txt").write_text("1000 150 150 250 250\n")
+    r = run_post("settle", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["latch_err_mv"]) == pytest.approx(max(9 * math.exp(-5), math.exp(-3)), rel=2e-3)
+    assert float(vals["sample_err_mv"]) == pytest.approx(max(9 * math.exp(-5), 2 * math.exp(-3)), rel=2e-3)
+
+
+@pytest.mark.parametrize("marks", ["1000 150 100\n", "1000 150 100 150 x\n", "500 150 100 150 100\n",
+                                   "1000 150 950 150 100\n", "1000 150 100 150 950\n"])
 def test_post_settle_bad_marks_fail(tmp_path, marks):
     t, w = settle_record([0] * 9, SETTLE_LEVELS)
     write_wrdata(tmp_path / "settle_w.txt", t, w)
@@ -433,7 +448,7 @@ def test_post_settle_short_record_fails(tmp_path):
     t, w = settle_record([0] * 9, SETTLE_LEVELS)
     n = len(t) * 8 // 9
     write_wrdata(tmp_path / "settle_w.txt", t[:n], w[:n])
-    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100 150 100\n")
     r = run_post("settle", tmp_path)
     assert r.returncode != 0
     assert r.stdout.strip() == ""
@@ -457,7 +472,7 @@ def test_post_settle_settling_time(tmp_path):
     amps = [0, 1e-3, 2e-3, 0, 8e-3, -2e-3, 0, 1e-3, 2e-3]
     t, w = settle_record(amps, SETTLE_LEVELS)
     write_wrdata(tmp_path / "settle_w.txt", t, w)
-    (tmp_path / "settle_marks.txt").write_text("1000 150 100\n")
+    (tmp_path / "settle_marks.txt").write_text("1000 150 100 150 100\n")
     r = run_post("settle", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
