@@ -273,12 +273,67 @@ def post_drift(d):
     _emit("sf_drift_pct", abs(drift_pct(sf)), "%.4f")
 
 
+def logic_floor(t, vdd, ref, frac=0.1):
+    """Index from which the reference buffer (input at vss) stays below frac of
+    vdd to the end of the record: the supply at which the kit's gates have levels."""
+    low = [vdd_k > 0 and ref_k < frac * vdd_k for vdd_k, ref_k in zip(vdd, ref)]
+    if not low[-1]:
+        raise MeasureError("the reference buffer never reads low")
+    k = len(low) - 1
+    while k > 0 and low[k - 1]:
+        k -= 1
+    return k
+
+
+def dead_high_time(t, vdd, ok, ref, ib, frac=0.5):
+    """Time that ok reads high (above vdd/2) while ib is below frac of its final
+    value, from the logic floor on. An interval counts whole if either end does."""
+    final = ib[-1]
+    if not final > 0:
+        raise MeasureError("no final tail current")
+    start = logic_floor(t, vdd, ref)
+    if ib[start] >= frac * final:
+        raise MeasureError("the tail current is up before the logic has levels")
+
+    def bad(k):
+        return ok[k] > vdd[k] / 2 and ib[k] < frac * final
+
+    return sum(t[k] - t[k - 1] for k in range(start + 1, len(t)) if bad(k - 1) or bad(k))
+
+
+def rise_time(t, vdd, ok, t_ref):
+    """Time from t_ref until ok rises above vdd/2 for the last time."""
+    excess = [o - v / 2 for o, v in zip(ok, vdd)]
+    if not excess[-1] > 0:
+        raise MeasureError("bias_ok is low at the end of the record")
+    ups = crossings(t, excess, 0.0, rising=True)
+    if not ups:
+        raise MeasureError("bias_ok never rises")
+    return ups[-1] - t_ref
+
+
 def post_startup(d):
-    """startup: settling of the bias current after the supply ramp."""
+    """startup: settling of the bias current after the supply ramp, and bias_ok
+    against the tail current during the 10 us and 200 us ramps."""
     t, (ib,) = read_wrdata(os.path.join(d, "startup_ib.txt"), 1)
-    (t_ramp_end,) = read_marks(os.path.join(d, "startup_marks.txt"), 1)
-    _emit("settle_us", settle_time(t, ib, t_ramp_end, 0.01) * 1e6, "%.4f")
+    t_fast_end, t_slow_end = read_marks(os.path.join(d, "startup_marks.txt"), 2)
+    settle = settle_time(t, ib, t_fast_end, 0.01)
+
+    dead, floors = [], []
+    for name, t_end in (("fast", t_fast_end), ("slow", t_slow_end)):
+        tr, (vdd, ok, ref, itail) = read_wrdata(os.path.join(d, f"startup_ok_{name}.txt"), 4)
+        if not tr[-1] > t_end:
+            raise MeasureError(f"the {name} ramp's record ends before the ramp does")
+        dead.append(dead_high_time(tr, vdd, ok, ref, itail))
+        floors.append(vdd[logic_floor(tr, vdd, ref)])
+        if name == "fast":
+            rise = rise_time(tr, vdd, ok, t_end)
+
+    _emit("settle_us", settle * 1e6, "%.4f")
     _emit("bias_ua", ib[-1] * 1e6, "%.5g")
+    _emit("bias_ok_dead_ns", worst(dead) * 1e9, "%.1f")
+    _emit("bias_ok_rise_us", rise * 1e6, "%.4f")
+    _emit("logic_floor_v", worst(floors), "%.3f")
 
 
 POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup}

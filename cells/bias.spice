@@ -91,4 +91,21 @@ xmi vbn ns vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * pull-down: I_T/12 (0.25 NMOS unit). High when I(rn) > I_T/4.
 xmok1 bias_ok rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmok2 bias_ok vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- dead-bias clamp on bias_ok ----
+* With both comparator currents near zero the lvt pull-up's leakage wins, so
+* bias_ok is clamped to vss while the tails are dead. dead is pulled up by two
+* lvt 1/20 in series with their gates at vss (0.8 to 1.9 uA) and down by a copy
+* of about I_T/3, so it falls once the tails carry a seventh to a quarter of
+* their final current.
+* The copy is 10/2 rather than a 40/8 unit: its ratio need not be exact, and a
+* unit's 320 um2 of gate on vbn slowed the start-up by 0.2 us.
+* Below about 0.4 V the pull-up carries only pA to nA, too little to follow a
+* ramp, so the cap to vdd carries dead up with the supply. xmok3 is lvt and wide
+* so that it beats the comparator's leakage (0.4 nA at ff, 85 C) from 0.15 V on.
+xmdu1 du vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdu2 dead vss du vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdd dead vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcd dead vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmok3 bias_ok dead vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends bias

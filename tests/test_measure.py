@@ -297,16 +297,148 @@ def test_post_grid_known(tmp_path):
     assert vals["sign_ok"] == "1"
 
 
-def test_post_startup_known(tmp_path):
+# ------------------------------------------------------------------ start-up
+
+def ramp_record(ok_high, tail_up=12e-6, floor_v=0.3, n=30001, t_stop=30e-6, ok_level=1.0):
+    """A 10 us supply ramp to 1.8 V; the reference buffer reads half of vdd below
+    floor_v and 0 above; the tail current steps from 0 to 15 uA at tail_up;
+    l_bias_ok is ok_level*vdd inside the (start, end) windows of ok_high."""
+    t = [t_stop * k / (n - 1) for k in range(n)]
+    vdd = [1.8 * min(x / 10e-6, 1.0) for x in t]
+    ref = [v / 2 if v < floor_v else 0.0 for v in vdd]
+    ib = [15e-6 if x >= tail_up else 0.0 for x in t]
+    ok = [ok_level * v if any(a <= x < b for a, b in ok_high) else 0.0 for x, v in zip(t, vdd)]
+    return t, vdd, ok, ref, ib
+
+
+def test_logic_floor_known():
+    t, vdd, ok, ref, ib = ramp_record([])
+    k = measure.logic_floor(t, vdd, ref)
+    assert vdd[k] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_logic_floor_after_last_high_reference():
+    t, vdd, ok, ref, ib = ramp_record([])
+    ref = [v / 2 if (v < 0.3 or 0.5 < v < 0.6) else 0.0 for v in vdd]
+    assert vdd[measure.logic_floor(t, vdd, ref)] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_logic_floor_reference_never_low_fails():
+    t, vdd, ok, ref, ib = ramp_record([])
+    with pytest.raises(MeasureError):
+        measure.logic_floor(t, vdd, [v / 2 for v in vdd])
+
+
+def test_dead_high_time_known():
+    # high from 5 to 7 us with the tail at zero: 2 us; high from 12 us on, with the tail up
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6), (12e-6, 1.0)])
+    assert measure.dead_high_time(t, vdd, ok, ref, ib) == pytest.approx(2e-6, abs=3e-9)
+
+
+def test_dead_high_time_high_only_with_tail_up_is_zero():
+    t, vdd, ok, ref, ib = ramp_record([(12e-6, 1.0)])
+    assert measure.dead_high_time(t, vdd, ok, ref, ib) == 0.0
+
+
+def test_dead_high_time_reads_half_of_vdd():
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6)], ok_level=0.55)
+    assert measure.dead_high_time(t, vdd, ok, ref, ib) == pytest.approx(2e-6, abs=3e-9)
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6)], ok_level=0.45)
+    assert measure.dead_high_time(t, vdd, ok, ref, ib) == 0.0
+
+
+def test_dead_high_time_half_of_final_tail():
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6)])
+    final = ib[-1]
+    low = [0.45 * final if 4e-6 <= x < 12e-6 else i for x, i in zip(t, ib)]
+    assert measure.dead_high_time(t, vdd, ok, ref, low) == pytest.approx(2e-6, abs=3e-9)
+    high = [0.55 * final if 4e-6 <= x < 12e-6 else i for x, i in zip(t, ib)]
+    assert measure.dead_high_time(t, vdd, ok, ref, high) == 0.0
+
+
+def test_dead_high_time_below_floor_not_counted():
+    # high from 1 to 1.5 us, at 0.18 to 0.27 V, where the reference has no low
+    t, vdd, ok, ref, ib = ramp_record([(1e-6, 1.5e-6), (5e-6, 6e-6)])
+    assert measure.dead_high_time(t, vdd, ok, ref, ib) == pytest.approx(1e-6, abs=3e-9)
+
+
+def test_dead_high_time_bad_records_fail():
+    t, vdd, ok, ref, ib = ramp_record([])
+    with pytest.raises(MeasureError):
+        measure.dead_high_time(t, vdd, ok, ref, [0.0] * len(t))
+    with pytest.raises(MeasureError):
+        measure.dead_high_time(t, vdd, ok, ref, [15e-6] * len(t))
+
+
+def test_rise_time_last_rising_edge():
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6), (11.5e-6, 1.0)])
+    assert measure.rise_time(t, vdd, ok, 10e-6) == pytest.approx(1.5e-6, abs=3e-9)
+
+
+def test_rise_time_low_at_end_or_never_rising_fails():
+    t, vdd, ok, ref, ib = ramp_record([(5e-6, 7e-6), (11.5e-6, 20e-6)])
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, vdd, ok, 10e-6)
+    t, vdd, ok, ref, ib = ramp_record([])
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, vdd, ok, 10e-6)
+
+
+def write_startup(d, fast, slow, marks="1e-05 2e-04\n"):
     t, ib = sampled(lambda x: 15e-6 * (1 - math.exp(-(x - 10e-6) / 0.5e-6)) if x > 10e-6 else 0.0,
                     0.0, 30e-6, 30001)
-    write_wrdata(tmp_path / "startup_ib.txt", t, ib)
-    (tmp_path / "startup_marks.txt").write_text("1e-05\n")
+    write_wrdata(d / "startup_ib.txt", t, ib)
+    (d / "startup_marks.txt").write_text(marks)
+    t, vdd, ok, ref, itail = ramp_record(fast)
+    write_wrdata(d / "startup_ok_fast.txt", t, vdd, ok, ref, itail)
+    t, vdd, ok, ref, itail = ramp_record([(20 * a, 20 * b) for a, b in slow], tail_up=240e-6,
+                                         t_stop=600e-6)
+    vdd = [1.8 * min(x / 200e-6, 1.0) for x in t]
+    ref = [v / 2 if v < 0.3 else 0.0 for v in vdd]
+    ok = [1.0 * v if any(20 * a <= x < 20 * b for a, b in slow) else 0.0 for x, v in zip(t, vdd)]
+    write_wrdata(d / "startup_ok_slow.txt", t, vdd, ok, ref, itail)
+
+
+def test_post_startup_known(tmp_path):
+    write_startup(tmp_path, [(5e-6, 7e-6), (12.5e-6, 1.0)], [(12e-6, 1.0)])
     r = run_post("startup", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
     assert float(vals["settle_us"]) == pytest.approx(0.5 * math.log(100), rel=5e-3)
     assert float(vals["bias_ua"]) == pytest.approx(15.0, rel=1e-3)
+    assert float(vals["bias_ok_dead_ns"]) == pytest.approx(2000, abs=3)
+    assert float(vals["bias_ok_rise_us"]) == pytest.approx(2.5, abs=3e-3)
+    assert float(vals["logic_floor_v"]) == pytest.approx(0.3, abs=2e-3)
+
+
+@pytest.mark.parametrize("fast,slow,dead_ns", [
+    ([(5e-6, 6e-6), (12e-6, 1.0)], [(5e-6, 7e-6), (12e-6, 1.0)], 40000),
+    ([(5e-6, 7e-6), (12e-6, 1.0)], [(5e-6, 6e-6), (12e-6, 1.0)], 20000),
+])
+def test_post_startup_worst_of_both_ramps(tmp_path, fast, slow, dead_ns):
+    write_startup(tmp_path, fast, slow)
+    r = run_post("startup", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["bias_ok_dead_ns"]) == pytest.approx(dead_ns, rel=2e-3)
+
+
+@pytest.mark.parametrize("spoil", ["missing_slow", "garbled_fast", "one_mark", "short_slow"])
+def test_post_startup_bad_input_fails(tmp_path, spoil):
+    write_startup(tmp_path, [(12e-6, 1.0)], [(12e-6, 1.0)])
+    if spoil == "missing_slow":
+        os.remove(tmp_path / "startup_ok_slow.txt")
+    elif spoil == "garbled_fast":
+        with open(tmp_path / "startup_ok_fast.txt", "a") as fh:
+            fh.write("1e-5 0.9 x 0 1e-6\n")
+    elif spoil == "one_mark":
+        (tmp_path / "startup_marks.txt").write_text("1e-05\n")
+    else:
+        lines = open(tmp_path / "startup_ok_slow.txt").read().splitlines()
+        (tmp_path / "startup_ok_slow.txt").write_text("\n".join(lines[:len(lines) // 4]) + "\n")
+    r = run_post("startup", tmp_path)
+    assert r.returncode != 0
+    assert r.stdout.strip() == ""
 
 
 @pytest.mark.parametrize("name,path", [("grid", "grid_stim.spice"), ("cal", "cal_grid_stim.spice")])
