@@ -21,10 +21,13 @@ xmpd rn rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps
 * mp1: 6 units, the 2/3 of the loop, into the NMOS reference
 xmp1 a1 rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xmp1c vbn vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* vcp: a PMOS diode at 6.25 times the cascodes' current density (W/L = 4/10 at
-* I_T/6), so vdd - vcp = |Vt| + 2.5*Vov: the cascodes' sources sit 1.5*Vov, about
-* 0.3 V, below vdd
-xmpb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcp: a PMOS diode at the cascodes' density plus 147 kOhm (3.7 Rd) at I_T/6.
+* The diode's Vsg cancels the cascodes' and I_T*Rd follows Vref, so mp0's and
+* mp1's drains sit 0.30 to 0.31 V below vdd at every corner. A 4/10 diode alone
+* put them 0.31 V down at ss but 0.42 V at ff, 85 C, where mp0c then had 0.11 V
+* for a Vdsat of 0.15 V.
+xmpb vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrcp vb vcp vss sky130_fd_pr__res_high_po_1p41 l=635
 xmnb vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * mn0: NMOS reference diode, 3 units (I_T)
 xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58

@@ -247,3 +247,58 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   10 ns step ceiling (the model bench's). The cal and grid benches keep their
   staircase for CI's time; their nonlinearity figures read up to about
   0.07 %FS high.
+
+## bias_ok: high while the bias was dead
+- Failed: bias_ok_dead_ns 61950 / 31150 / 83200 / 31050 ns at tt / ss / ff /
+  ss_1v62_0c_rclow (schematic, startup bench, worst of the 10 us and 200 us
+  ramps; the 200 us ramp set it at every corner). In the 200 us ramp at tt,
+  l_bias_ok was high from vdd = 0.63 V to 1.17 V with the tails at pA.
+- Cause: with both of the comparator's currents near zero, the lvt pull-up's
+  leakage beats the NMOS pull-down. The start-up node ns cannot gate it below
+  about 0.6 V, where its own pull-down (gate at vdd) is off and ns follows vdd.
+- Fix: a dead-bias clamp in bias (node dead: two lvt 1/20 pull-ups against a
+  10/2 copy of vbn, a 15 x 15 um MIM cap to vdd, and a 20/0.5 lvt NMOS on bias_ok).
+  bias_ok_dead_ns is 0 at the four corners and at the crossings; whenever
+  l_bias_ok is high the tail carries at least 66 % of its final current.
+- A first clamp with a 1 x 1 um pull-down and no cap left dead near 0 V below
+  0.45 V in the 10 us ramp (its pull-up carries pA there), and a 4/0.5 um
+  pull-down lost to the comparator's 0.4 nA of leakage at ff, 85 C below 0.2 V.
+- Below the supply at which a kit buffer with its input at vss reads under a
+  tenth of vdd (0.52 / 0.66 / 0.35 V at tt / ss / ff in the 10 us ramp) no gate of
+  the kit has levels (such a buffer reads 0.81 vdd at ff at 20 mV, and lags a
+  200 us ramp below 0.38 V at tt), so the figure counts from that supply on.
+
+## Start-up: a faster injector wakes the loop starved
+- Tried: the injector mi as pfet_01v8_lvt 1/2 (it conducts from 0.8 V instead
+  of about 1.1 V): bias_ok rose 0.19 us after the 10 us ramp at ss instead of
+  3.35 us, but bias_ok_dead_ns read 19800 / 22220 / 11950 / 23030 ns at tt / ss
+  / ff / ss_1v62_0c_rclow. mi as pfet_01v8 4/2: 110 ns at tt, 65 ns at
+  ss_1v62_0c_rclow (schematic, startup bench).
+- Cause: started below about 1.2 V the loop settles at a current that the
+  supply allows (0.45 uA at 0.76 V, 5.3 uA at 1.0 V at tt in the 200 us ramp),
+  ns reads it as up because its fixed pull-down weakens with vdd, and the
+  comparator reads the replica as balanced. bias_ok then rises at 35 % of the
+  final current.
+- Undone: mi is again pfet_01v8 1/2. A faster start needs bias_ok to also see
+  the supply level or the absolute current.
+
+## Bias loop cascode mp0c out of saturation at ff
+- Failed: once the vi bench probed the loop cascodes, sat_margin_mv read -41.1 mV
+  at ff_1v98_85c (and -37.8 / -23.9 mV at the crossings ff_1v62_85c and
+  ff_1v98_85c_rchigh), set by mp0c (schematic, vi bench).
+- Cause: mp0 and mp0c share mp0's Vsg, 0.53 V at ff, 85 C. The 4/10 diode that
+  sets vcp is in strong inversion and its Vov grows with temperature, so mp0's
+  drain sat 0.42 V below vdd at ff (0.31 V at ss) and left mp0c 0.11 V for a
+  Vdsat of 0.15 V.
+- Tried: the diode at 4/6. mp0c had +65 mV at ff, but mp0's drain fell to
+  0.24 V at ss, every uncascoded rp copy rose by about 2 % there (I_B 4.63 to
+  4.73 uA), and core_nonlinearity at ss read 0.453 %FS (limit 0.45; 0.439 before).
+- Fix: vcp from a 10/1 diode (the cascodes' density) plus 147 kOhm of the Rd
+  device at I_T/6. mp0's drain sits 0.295 to 0.311 V below vdd at the four
+  corners and at the crossings; least margins mp0 +71 mV, mp0c +85 mV at
+  ff_1v98_85c, mp0c +58 mV at ff_1v98_85c_rchigh. core_nonlinearity at ss
+  0.442 %FS, sf_drift_pct 2.56 / 2.54 / 2.82 % at tt / ss / ff (2.51 / 2.55 /
+  2.83 before).
+- Left: at ff, 1.62 V, 85 C (crossing) I_B rises 2.5 % with mp0's lower Vds,
+  and vi_x_linearity there reads 0.103 %FS (0.099 before; limit 0.1). The X
+  fold's followers were sized for that crossing with 1 % margin.
