@@ -21,10 +21,13 @@ xmpd rn rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.6 ps
 * mp1: 6 units, the 2/3 of the loop, into the NMOS reference
 xmp1 a1 rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=4 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xmp1c vbn vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* vcp: a PMOS diode at 6.25 times the cascodes' current density (W/L = 4/10 at
-* I_T/6), so vdd - vcp = |Vt| + 2.5*Vov: the cascodes' sources sit 1.5*Vov, about
-* 0.3 V, below vdd
-xmpb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vcp: a PMOS diode at the cascodes' density plus 147 kOhm (3.7 Rd) at I_T/6.
+* The diode's Vsg cancels the cascodes' and I_T*Rd follows Vref, so mp0's and
+* mp1's drains sit 0.30 to 0.31 V below vdd at every corner. A 4/10 diode alone
+* put them 0.31 V down at ss but 0.42 V at ff, 85 C, where mp0c then had 0.11 V
+* for a Vdsat of 0.15 V.
+xmpb vb vb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrcp vb vcp vss sky130_fd_pr__res_high_po_1p41 l=635
 xmnb vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * mn0: NMOS reference diode, 3 units (I_T)
 xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=8 ad=34.8 as=34.8 pd=240.58 ps=240.58
@@ -91,4 +94,21 @@ xmi vbn ns vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * pull-down: I_T/12 (0.25 NMOS unit). High when I(rn) > I_T/4.
 xmok1 bias_ok rn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xmok2 bias_ok vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- dead-bias clamp on bias_ok ----
+* With both comparator currents near zero the lvt pull-up's leakage wins, so
+* bias_ok is clamped to vss while the tails are dead. dead is pulled up by two
+* lvt 1/20 in series with their gates at vss (0.8 to 1.9 uA) and down by a copy
+* of about I_T/3, so it falls once the tails carry a seventh to a quarter of
+* their final current.
+* The copy is 10/2 rather than a 40/8 unit: its ratio need not be exact, and a
+* unit's 320 um2 of gate on vbn slowed the start-up by 0.2 us.
+* Below about 0.4 V the pull-up carries only pA to nA, too little to follow a
+* ramp, so the cap to vdd carries dead up with the supply. xmok3 is lvt and wide
+* so that it beats the comparator's leakage (0.4 nA at ff, 85 C) from 0.15 V on.
+xmdu1 du vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdu2 dead vss du vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdd dead vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcd dead vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xmok3 bias_ok dead vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends bias
