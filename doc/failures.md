@@ -253,14 +253,14 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   and the X and Y offsets by .op, and it must reproduce the transient's figures
   at the calibration temperature. With a 5 uV limit the bench failed at
   ss_1v62_0c in samples 5 and 6 of 8 (W(0, 0) 5.25 and 7.30 uV apart; schematic,
-  extracted core). The .op itself is converged: reltol from 1e-3 to 1e-7 moves
-  the held W(0, 0) by less than 0.1 nV.
+  extracted core). The .op itself is converged: at tt, sample 1, reltol from 1e-3
+  to 1e-7 moves the held W(0, 0) by about 0.1 nV.
 - Cause: cal.sp reads W(0, 0) from 30.4 to 30.5 us, 400 ns after X steps back to
   zero, and the bias loop takes about 1 us to settle at ss. In sample 6, W falls
   from 299 uV at 30.15 us to 268 uV at 30.45 us, past the held 276 uV. The X and
   Y offsets, read likewise, differ by up to 3.4 uV.
 - Fix: the limit is 15 uV on the largest of the three differences (row
   cal_hold_agreement), twice the largest seen. A code or half unit off by one
-  moves an offset by 0.4 mV or more, and another sample's mismatch by mV (sample
-  1's codes under seed 2 gave 11 mV at tt), so the check still tells a wrong
+  moves an offset by 0.4 mV or more, and a wrong mismatch draw by mV (sample 1's
+  codes under seed 2 differ by 11 mV at tt), so the check still tells a wrong
   sample. A longer X = Y = 0 plateau in cal.sp would let the limit come down.
