@@ -119,3 +119,11 @@ model-records: model rtl extract
 	  signoff sim signoff/rank_product.toml model --corner $$c --samples 0 --out build/model_records/$$c; \
 	done
 	python3 benches/model_records.py build/model_records $(MODEL_RECORD_CORNERS)
+
+# the comparator's response to a step at its input at both state lengths, outside CI: its
+# noise bandwidth against calnoise's two poles and the benches' held noise source
+# (doc/comp_noise.md)
+.PHONY: comp-noise
+comp-noise:
+	/usr/bin/time -f "cpu %U s user, %S s system" signoff sim signoff/records/comp_noise.toml \
+	  comp_step --at h=2,3 -j 3 --out build/comp_noise

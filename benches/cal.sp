@@ -14,15 +14,16 @@ vrn0 refn0 0 {0.7 + 0}
 rcm vcm0 vcm 1k
 rrp refp0 refp 1k
 rrn refn0 refn 1k
-* X and Y steps: offsets after calibration from 30.5 us, before it (reset codes) from 51.5 us
-* X burst, 33-36 us: two sines three periods apart cancel after it
+* X and Y steps: offsets after calibration from 30.5 us, before it (reset codes) from 52 us;
+* X = Y = 0 stands 1 us before the burst, so that W(0, 0) has settled from the X step
+* X burst, 33.5-36.5 us: two sines three periods apart cancel after it
 vxs xs 0 pwl(0 0 31.5u 0 31.501u 0.4 32u 0.4 32.001u -0.4 32.5u -0.4 32.501u 0
-+ 52.5u 0 52.501u 0.4 53u 0.4 53.001u -0.4 53.5u -0.4 53.501u 0)
-vxb1 xb1 xs sin(0 0.4 1meg 33u)
-vxb2 xb xb1 sin(0 -0.4 1meg 36u)
++ 53u 0 53.001u 0.4 53.5u 0.4 53.501u -0.4 54u -0.4 54.001u 0)
+vxb1 xb1 xs sin(0 0.4 1meg 33.5u)
+vxb2 xb xb1 sin(0 -0.4 1meg 36.5u)
 vys ys 0 pwl(0 0 30.5u 0 30.501u 0.4 31u 0.4 31.001u -0.4 31.5u -0.4 31.501u 0
-+ 51.5u 0 51.501u 0.4 52u 0.4 52.001u -0.4 52.5u -0.4 52.501u 0)
-* the calibrated 9 by 9 grid, 36 to 50.85 us (generated)
++ 52u 0 52.001u 0.4 52.5u 0.4 52.501u -0.4 53u -0.4 53.001u 0)
+* the calibrated 9 by 9 grid, 36.5 to 51.35 us (generated)
 .include $ROOT/benches/cal_grid_stim.spice
 e_xp xp0 vcm0 vol='v(xg)/2'
 e_xn xn0 vcm0 vol='-v(xg)/2'
@@ -36,8 +37,8 @@ ryn yn0 yn 1k
 * the clock starts 1 us before reset is released
 vclk clk0 0 pulse(0 {vdd} 9.05u 1n 1n 49n 100n)
 rclk clk0 clk 50
-* reset released at the ramp's end, asserted again at 51 us (codes back to 32)
-vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd} 51u {vdd} 51.001u 0)
+* reset released at the ramp's end, asserted again at 51.5 us (codes back to 32)
+vrst rst0 0 pwl(0 0 10u 0 10.001u {vdd} 51.5u {vdd} 51.501u 0)
 rrst rst0 rst_n 1k
 * macro load
 clwp wp 0 0.5p
@@ -50,17 +51,16 @@ xfront vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bia
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw
 + tip tin itia cmpp cmpn rank_product_front
 xtia tip tin wp wn vcm itia vdd 0 tia
-* Decision noise, seeded by the run's seed, in series with the comparator's inputs only.
-* A Gaussian value held for 25 ns has a one-sided density of 2*sigma^2*25n*sinc^2(f*25n).
-* Through calnoise's two poles at the comparator's least bandwidths over the corners and
-* samples (rows comp_hold_bw and comp_bw: 10.45 MHz held, 3.03 MHz at the decision) a
-* decision sees 1.27 mV rms at W, 0.63 mV referred to X or Y, above calnoise's largest
-* estimate (0.55 mV at ff); wider bandwidths see more. Held for 25 ns rather than less
-* because each hold is a breakpoint of the step control. It stops once the search is done.
+* Decision noise, seeded by the run's seed, in series with the comparator's inputs only:
+* a Gaussian value held for 25 ns. Through the comparator's own response to a step at its
+* input (doc/comp_noise.md), a decision sees at least 0.76 sigma at W at every corner,
+* state length and phase of the holds, 1.15 mV: 0.57 mV referred to the trimmed input,
+* 1.15 to 1.45 times calnoise's estimate at that corner.
+* Held for 25 ns rather than less because each hold is a breakpoint of the step
+* control. It stops once the search is done.
 vnz nz 0 trrandom(2 25n 9.9u 1.5m 0)
-rnz nz 0 1k
-e_np cmpp wp nz 0 0.5
-e_nn cmpn wn nz 0 -0.5
+b_np cmpp wp v = 0.5*v(nz)
+b_nn cmpn wn v = -0.5*v(nz)
 xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw done sat
 + sar_logic
@@ -73,7 +73,7 @@ save v(wp) v(wn) v(l_clk) v(l_rst_n) v(done) v(sat) v(cx0) v(cx1) v(cx2) v(cx3) 
 * 58 % of the CPU time; the clock's edges and the step control set the steps
 * the decision noise stops with done, and the rest of the run takes longer steps
 stop when v(done) > 0.9
-tran 10n 54u 0 50n
+tran 10n 54.5u 0 50n
 delete all
 alter @vnz[trrandom] = [ 2 25n 9.9u 0 0 ]
 resume
@@ -159,22 +159,22 @@ meas tran sat_at_t find v(sat) at=30.5u
 meas tran hx_at_t find v(hx) at=30.5u
 meas tran hy_at_t find v(hy) at=30.5u
 meas tran hw_at_t find v(hw) at=30.5u
-let hxb = hx_at_t > 0.9
-let hyb = hy_at_t > 0.9
-let hwb = hw_at_t > 0.9
+let hxb = hx_at_t gt 0.9
+let hyb = hy_at_t gt 0.9
+let hwb = hw_at_t gt 0.9
 * offsets after calibration: mean of the last 100 ns of each 500 ns state
 meas tran wa_yp avg w from=30.9u to=31u
 meas tran wa_ym avg w from=31.4u to=31.5u
 meas tran wa_xp avg w from=31.9u to=32u
 meas tran wa_xm avg w from=32.4u to=32.5u
-meas tran wa_00 avg w from=32.9u to=33u
+meas tran wa_00 avg w from=33.4u to=33.5u
 * offsets before calibration (reset codes)
-meas tran wb_yp avg w from=51.9u to=52u
-meas tran wb_ym avg w from=52.4u to=52.5u
-meas tran wb_xp avg w from=52.9u to=53u
-meas tran wb_xm avg w from=53.4u to=53.5u
-meas tran wb_00 avg w from=53.9u to=54u
-meas tran rst_at_t find v(l_rst_n) at=51.5u
+meas tran wb_yp avg w from=52.4u to=52.5u
+meas tran wb_ym avg w from=52.9u to=53u
+meas tran wb_xp avg w from=53.4u to=53.5u
+meas tran wb_xm avg w from=53.9u to=54u
+meas tran wb_00 avg w from=54.4u to=54.5u
+meas tran rst_at_t find v(l_rst_n) at=52u
 if done_at_t > 0.9 and rst_at_t < 0.3
   let x_after = 1000*(wa_yp - wa_ym)/2
   let y_after = 1000*(wa_xp - wa_xm)/2
@@ -215,10 +215,10 @@ let x = v(xp) - v(xn)
 let y = v(yp) - v(yn)
 wrdata cal_grid_xyw.txt x y w
 * feedthrough span (whole periods after the first) and the X = Y = 0 window before the burst
-let ftt0 = 34e-6
+let ftt0 = 34.5e-6
 let ftn = 2
-let w00a = 32.9e-6
-let w00b = 33e-6
+let w00a = 33.4e-6
+let w00b = 33.5e-6
 echo "$&ftt0 $&ftn $&w00a $&w00b" > cal_marks.txt
 .endc
 .end

@@ -16,11 +16,11 @@ N = 9
 EDGE = 1e-9
 
 # grid: from 33 us, after calibration and the idle-current window
-# cal: from 36 us, after the offsets and the feedthrough burst, in series with
+# cal: from 36.5 us, after the offsets and the feedthrough burst, in series with
 # the cal bench's own X and Y sources
 STAIRS = {
     "grid": Staircase(33e-6, 450e-9, 150e-9, 50e-9, "xs", "0", "ys", "0"),
-    "cal": Staircase(36e-6, 450e-9, 150e-9, 50e-9, "xg", "xb", "yg", "ys"),
+    "cal": Staircase(36.5e-6, 450e-9, 150e-9, 50e-9, "xg", "xb", "yg", "ys"),
 }
 
 # legacy names of the grid bench's timing

@@ -45,9 +45,8 @@ xtia tip tin wp wn vcm itia vdd 0 tia
 * decision noise as in the cal bench (its sizing is given there), from before bias_ok can
 * rise until the search is done
 vnz nz 0 trrandom(2 25n 9.9u 1.5m 0)
-rnz nz 0 1k
-e_np cmpp wp nz 0 0.5
-e_nn cmpn wn nz 0 -0.5
+b_np cmpp wp v = 0.5*v(nz)
+b_nn cmpn wn v = -0.5*v(nz)
 xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
 + cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw done sat
 + sar_logic

@@ -449,8 +449,77 @@ def post_settle(d):
     _emit("settle_ns", 1e9 * max(times), "%.1f")
 
 
+CALNOISE_POLES_HZ = (20e6, 5.5e6)    # calnoise's hold and compare poles
+HELD_NOISE_S = 25e-9                 # the cal and grid benches' noise source holds each value this long
+
+
+def step_noise_bandwidth(tau, s):
+    """Noise bandwidth, in Hz, of a decision whose response to a unit step at tau is s(tau),
+    normalised to the response to state B's own step: white noise of one-sided density N0
+    gives the decision a variance of N0 times it. s must end at 0 (a step at the latch no
+    longer reaches it)."""
+    tau, s = np.asarray(tau, float), np.asarray(s, float)
+    if len(tau) < 3 or len(tau) != len(s):
+        raise MeasureError("too few step times")
+    if np.any(np.diff(tau) <= 0):
+        raise MeasureError("step times not increasing")
+    return float(0.5 * np.sum(np.diff(s) ** 2 / np.diff(tau)))
+
+
+def held_response(tau, s, hold, phases=25):
+    """Least and largest rms response of the decision to a Gaussian source of unit sigma
+    whose value is held for `hold`, over `phases` phases of the holds."""
+    tau, s = np.asarray(tau, float), np.asarray(s, float)
+    if hold <= 0 or phases < 1:
+        raise MeasureError("no hold")
+    out = []
+    for k in range(phases):
+        grid = np.arange(tau[0] - hold + k * hold / phases, tau[-1] + hold, hold)
+        values = np.interp(grid, tau, s, left=s[0], right=s[-1])
+        out.append(np.sqrt(np.sum(np.diff(values) ** 2)))
+    return float(min(out)), float(max(out))
+
+
+def post_comp_step(d):
+    """comp_step: the comparator's step response at its latch, its noise bandwidth against
+    calnoise's two poles, and its response to the benches' held noise source."""
+    half, t_latch = read_marks(os.path.join(d, "step_marks.txt"), 2)
+    path = os.path.join(d, "step_s.txt")
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    rows = []
+    for n, line in enumerate(open(path), 1):
+        try:
+            rows.append([float(x) for x in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: unparsed line {line.strip()!r}")
+    # first the reference and gain runs, then one step time a row
+    if len(rows) < 4 or len(rows[0]) != 3 or rows[0][0] != 0 or any(len(r) != 2 for r in rows[1:]):
+        raise MeasureError(f"{path}: not a reference row and step rows")
+    ref, gain = rows[0][1], (rows[0][2] - rows[0][1]) / 1e-3
+    if not abs(gain) > 1.0:
+        raise MeasureError(f"comparator gain {gain:g} to the latch")
+    # a step at the latch reaches it no more: s ends at 0 there
+    tau = [r[0] for r in rows[1:]]
+    s = [(r[1] - ref) / 1e-3 / gain for r in rows[1:]]
+    if tau[-1] > t_latch * (1 + 1e-9):
+        raise MeasureError("a step time after the latch")
+    if tau[-1] >= t_latch * (1 - 1e-9):
+        tau, s = tau[:-1], s[:-1]
+    tau.append(t_latch)
+    s.append(0.0)
+    bw = step_noise_bandwidth(tau, s)
+    low, high = held_response(tau, s, HELD_NOISE_S)
+    _emit("state_cycles", half, "%d")
+    _emit("gain_to_latch", gain, "%.1f")
+    _emit("noise_bw_mhz", bw / 1e6, "%.2f")
+    _emit("calnoise_bw_mhz", math.pi / 2 * sum(CALNOISE_POLES_HZ) / 1e6, "%.2f")
+    _emit("held_least_per_sigma", low, "%.4f")
+    _emit("held_most_per_sigma", high, "%.4f")
+
+
 POSTS = {"cal": post_cal, "grid": post_grid, "drift": post_drift, "startup": post_startup,
-         "settle": post_settle}
+         "settle": post_settle, "comp_step": post_comp_step}
 
 
 def main(argv):

@@ -17,15 +17,10 @@ TEMPS = [0.0, 27.0, 85.0]
 CODES = {"x": 1, "y": 32, "w": 46, "sat": 0}
 HALVES = {"x": 1, "y": 0, "w": 1}
 
-# the top as two blocks with seeded noise between the outputs and the comparator
-FRONT_AND_TIA = """vnz nz 0 trrandom(2 10n 9.9u 0.1m 0)
-xfront vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
+# the top as one block, without the decision noise
+WHOLE_TOP = """xdut vdd 0 xp xn yp yn refp refn vcm wp wn clk rst_n l_clk l_rst_n l_cmp l_bias_ok
 + xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latch swap comp_en
-+ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw
-+ tip tin itia cmpp cmpn rank_product_front
-xtia tip tin wp wn vcm itia vdd 0 tia
-bcp cmpp 0 v = v(wp) + v(nz)/2
-bcn cmpn 0 v = v(wn) - v(nz)/2
++ cx0 cx1 cx2 cx3 cx4 cx5 cy0 cy1 cy2 cy3 cy4 cy5 cw0 cw1 cw2 cw3 cw4 cw5 hx hy hw rank_product
 """
 
 
@@ -41,10 +36,21 @@ def top_card(text, subckt):
     raise AssertionError(f"no instance of {subckt}")
 
 
-def with_front_and_tia(text):
-    card = top_card(text, "rank_product") + "\n"
-    assert card in text
-    return text.replace(card, FRONT_AND_TIA)
+def noise_cards(text):
+    """The original lines of the decision noise's source and the behavioural sources it feeds."""
+    return [lines for words, lines in cal.cards(text)
+            if cal.is_noise_source(words) or words[0][0].lower() == "b"]
+
+
+def with_whole_top(text):
+    """cal.sp with its front and amplifier replaced by the analog top, without noise."""
+    front = top_card(text, "rank_product_front") + "\n"
+    tia = top_card(text, "tia") + "\n"
+    assert front in text and tia in text
+    text = text.replace(front, WHOLE_TOP).replace(tia, "")
+    for lines in noise_cards(text):
+        text = text.replace("\n".join(lines) + "\n", "")
+    return text
 
 
 def resistor_ends(deck):
@@ -108,19 +114,22 @@ def test_held_deck_refuses_a_code_out_of_range(codes, halves):
 
 
 def test_held_deck_follows_a_front_and_tia_top():
-    text = with_front_and_tia(CAL_TEXT)
-    deck = held(text)
-    assert FRONT_AND_TIA.split("\n", 1)[1] in deck
+    deck = held()
+    assert top_card(CAL_TEXT, "rank_product_front") in deck and top_card(CAL_TEXT, "tia") in deck
+    # the noise held at 0 V, the sources it feeds kept between the outputs and the comparator
     assert "\nvnz nz 0 0\n" in deck and "trrandom" not in deck
+    assert noise_cards(CAL_TEXT) and all("\n".join(lines) in deck for lines in noise_cards(CAL_TEXT)
+                                         if not lines[0].startswith("vnz"))
     assert "v(xtia.cms)=0.9 v(tip)=1.17 v(tin)=1.17" in deck
     assert "@m.xfront.xbias.xmty1." in deck
 
 
 def test_held_deck_nodesets_inside_rank_product():
-    deck = held()
-    name = top_card(CAL_TEXT, "rank_product").split()[0]
-    assert f"v({name}.xtia.cms)=0.9" in deck and f"v({name}.tip)=1.17" in deck
-    assert f"@m.{name}.xfront.xbias.xmty1." in deck
+    text = with_whole_top(CAL_TEXT)
+    deck = held(text)
+    assert WHOLE_TOP in deck and "vnz" not in deck
+    assert "v(xdut.xtia.cms)=0.9" in deck and "v(xdut.tip)=1.17" in deck
+    assert "@m.xdut.xfront.xbias.xmty1." in deck
 
 
 def test_held_deck_refuses_a_net_it_does_not_drive():
@@ -140,7 +149,9 @@ def test_held_deck_needs_exactly_one_search_logic():
 
 def test_held_deck_needs_an_analog_top():
     with pytest.raises(MeasureError):
-        held(CAL_TEXT.replace(top_card(CAL_TEXT, "rank_product"), ""))
+        held(CAL_TEXT.replace(top_card(CAL_TEXT, "rank_product_front"), ""))
+    with pytest.raises(MeasureError):
+        held(with_whole_top(CAL_TEXT).replace(WHOLE_TOP, ""))
 
 
 def test_hold_control_sets_x_then_y():

@@ -609,3 +609,69 @@ def test_post_settle_settling_time(tmp_path):
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
     assert float(vals["settle_ns"]) == pytest.approx(50 * math.log(80), abs=1.5)
+
+
+def test_step_noise_bandwidth_single_pole():
+    # a decision that is a single pole of time constant T read at the latch: its step
+    # response is 1 - exp(-(t_l - tau)/T), its noise bandwidth pi/2 * 1/(2 pi T) = 1/(4 T)
+    T, tl = 10e-9, 600e-9
+    tau = [k * 0.05e-9 for k in range(round(tl / 0.05e-9) + 1)]
+    s = [1 - math.exp(-(tl - x) / T) for x in tau]
+    assert measure.step_noise_bandwidth(tau, s) == pytest.approx(1 / (4 * T), rel=1e-3)
+    # twice the time constant, half the bandwidth
+    s = [1 - math.exp(-(tl - x) / (2 * T)) for x in tau]
+    assert measure.step_noise_bandwidth(tau, s) == pytest.approx(1 / (8 * T), rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.step_noise_bandwidth(list(reversed(tau)), s)
+
+
+def test_held_response_known():
+    tau = [k * 1e-9 for k in range(601)]
+    # one ideal sample: whatever the phase, one held value reaches the decision
+    one = [1.0 if x < 300e-9 else 0.0 for x in tau]
+    assert measure.held_response(tau, one, 25e-9) == pytest.approx((1.0, 1.0), abs=1e-9)
+    # a sample and a decision 200 ns apart, of opposite sign: two held values
+    two = [0.0 if x < 200e-9 else (1.0 if x < 400e-9 else 0.0) for x in tau]
+    assert measure.held_response(tau, two, 25e-9) == pytest.approx((math.sqrt(2), math.sqrt(2)), abs=1e-9)
+    # a ramp over 50 ns spreads over two or three holds: less than one at some phases
+    ramp = [min(max((300e-9 - x) / 50e-9, 0.0), 1.0) for x in tau]
+    low, high = measure.held_response(tau, ramp, 25e-9)
+    assert low < high < 1.0
+    with pytest.raises(MeasureError):
+        measure.held_response(tau, one, 0.0)
+
+
+def write_step_record(path, marks, rows):
+    (path / "step_marks.txt").write_text(marks)
+    (path / "step_s.txt").write_text("".join(" ".join(f"{v:.9e}" for v in r) + "\n" for r in rows))
+
+
+def test_post_comp_step_known(tmp_path):
+    # latch at 550 ns; a gain of 800 to the latch; an ideal sample at 380 ns and a single
+    # pole of 20 ns from 400 ns
+    ref, gain, tl, T = 0.01, 800.0, 550e-9, 20e-9
+    rows = [[0.0, ref, ref + gain * 1e-3]]
+    for k in range(0, 175):
+        x = 200e-9 + 2e-9 * k
+        sv = 0.0 if x < 380e-9 else (1.0 if x < 400e-9 else 1 - math.exp(-(tl - x) / T))
+        rows.append([x, ref + gain * 1e-3 * sv])
+    write_step_record(tmp_path, "2 5.5e-07\n", rows)
+    r = run_post("comp_step", tmp_path)
+    assert r.returncode == 0, r.stderr
+    vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
+    assert float(vals["gain_to_latch"]) == pytest.approx(800.0, rel=1e-6)
+    assert float(vals["calnoise_bw_mhz"]) == pytest.approx(40.06, abs=0.01)
+    # the jump at 380 ns on a 2 ns grid, 1/(2*2 ns), plus the pole's 1/(4 T)
+    assert float(vals["noise_bw_mhz"]) == pytest.approx((1 / 4e-9 + 1 / (4 * T)) / 1e6, rel=0.05)
+    # the sample's 2 ns edge can fall between two holds, splitting its weight
+    assert 0.9 < float(vals["held_least_per_sigma"]) < float(vals["held_most_per_sigma"]) < 1.5
+
+
+@pytest.mark.parametrize("text", ["", "0 1 2\n1e-9 1\n", "0 1 2\n1e-9 1\n2e-9 x\n3e-9 1\n",
+                                  "1e-9 1 2\n1e-9 1\n2e-9 1\n3e-9 1\n"])
+def test_post_comp_step_bad_input_fails(tmp_path, text):
+    (tmp_path / "step_marks.txt").write_text("2 5.5e-07\n")
+    (tmp_path / "step_s.txt").write_text(text)
+    r = run_post("comp_step", tmp_path)
+    assert r.returncode != 0
+    assert "noise_bw_mhz" not in r.stdout
