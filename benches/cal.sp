@@ -71,11 +71,14 @@ save v(wp) v(wn) v(l_clk) v(l_rst_n) v(done) v(sat) v(cx0) v(cx1) v(cx2) v(cx3) 
 + v(xp) v(xn) v(yp) v(yn) v(hx) v(hy) v(hw)
 * a 50 ns step ceiling: the figures agree with a 10 ns one to 0.001 %FS at tt in
 * 58 % of the CPU time; the clock's edges and the step control set the steps
-* the decision noise stops with done, and the rest of the run takes longer steps
+* The decision noise and the clock stop with done, so the rest of the run takes longer
+* steps. After done the logic holds its outputs, and the clock reaches no analog node but
+* the buffer that feeds the logic; the grid bench keeps its clock running.
 stop when v(done) > 0.9
 tran 10n 54.5u 0 50n
 delete all
 alter @vnz[trrandom] = [ 2 25n 9.9u 0 0 ]
+alter @vclk[pulse] = [ 0 0 9.05u 1n 1n 49n 100n ]
 resume
 let w = v(wp) - v(wn)
 * codes found, read at 30.5 us (205 cycles after release)

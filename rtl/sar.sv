@@ -5,9 +5,11 @@ module sar #(
     // offset with its code.
     parameter logic [2:0]  POLARITY      = 3'b111,
     // cycles in each state of a decision: every coarse step and the X trim's tracking steps,
-    // and the Y trim's tracking steps, whose state pair reverses X and settles slowest
+    // and states A and B of the Y trim's tracking steps, whose state pair reverses X and
+    // settles slowest
     parameter int unsigned COARSE_CYCLES = 2,
-    parameter int unsigned Y_FINE_CYCLES = 3
+    parameter int unsigned Y_FINE_A      = 3,
+    parameter int unsigned Y_FINE_B      = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -35,8 +37,9 @@ module sar #(
   localparam logic POL_W = POLARITY[2];
 
   localparam int unsigned SETTLE_CYCLES = 2;
-  localparam int unsigned STATE_MAX = (Y_FINE_CYCLES > COARSE_CYCLES) ? Y_FINE_CYCLES : COARSE_CYCLES;
-  localparam int unsigned CNT_W = $clog2(2 * STATE_MAX + SETTLE_CYCLES);
+  localparam int unsigned Y_FINE_SUM = Y_FINE_A + Y_FINE_B;
+  localparam int unsigned DECISION_MAX = (Y_FINE_SUM > 2 * COARSE_CYCLES) ? Y_FINE_SUM : 2 * COARSE_CYCLES;
+  localparam int unsigned CNT_W = $clog2(DECISION_MAX + SETTLE_CYCLES);
 
   // one-hot mux selects
   localparam logic [3:0] SEL_NORM = 4'b0001;
@@ -51,10 +54,10 @@ module sar #(
   // The correction is held in half-LSB units: code = corr[6:1], half unit = corr[0].
   // X and Y: five binary steps to 1 LSB, then eight half-LSB tracking steps whose
   // corrections are averaged, so that no single noisy decision sets the code.
-  // W: six binary steps down to half an LSB (its row allows 4 mV).
+  // W: the five binary steps alone, to 1 LSB (its row allows 4 mV).
   localparam logic [6:0] CORR_RESET = 7'd64;
   localparam logic [3:0] LAST_XY    = 4'd12;
-  localparam logic [3:0] LAST_W     = 4'd5;
+  localparam logic [3:0] LAST_W     = 4'd4;
   localparam logic [3:0] FIRST_AVG  = 4'd5;
 
   typedef enum logic [1:0] {
@@ -72,9 +75,13 @@ module sar #(
     return (t == TRIM_W) ? LAST_W : LAST_XY;
   endfunction
 
-  // cycles in state A of decision k, as many in state B
-  function automatic logic [CNT_W-1:0] state_cycles(input logic [1:0] t, input logic [3:0] k);
-    return (t == TRIM_Y && k >= 4'd5) ? CNT_W'(Y_FINE_CYCLES) : CNT_W'(COARSE_CYCLES);
+  // cycles in states A and B of decision k
+  function automatic logic [CNT_W-1:0] a_cycles(input logic [1:0] t, input logic [3:0] k);
+    return (t == TRIM_Y && k >= 4'd5) ? CNT_W'(Y_FINE_A) : CNT_W'(COARSE_CYCLES);
+  endfunction
+
+  function automatic logic [CNT_W-1:0] b_cycles(input logic [1:0] t, input logic [3:0] k);
+    return (t == TRIM_Y && k >= 4'd5) ? CNT_W'(Y_FINE_B) : CNT_W'(COARSE_CYCLES);
   endfunction
 
   function automatic logic polarity(input logic [1:0] t);
@@ -134,7 +141,7 @@ module sar #(
   // the rising edge that ends the decision
   assign up           = (cmp == polarity(trim));
   assign corr_next    = moved(corr, up, step_of(k));
-  assign decision_end = (cnt == 2 * state_cycles(trim, k) - 1'b1);
+  assign decision_end = (cnt == a_cycles(trim, k) + b_cycles(trim, k) - 1'b1);
 
   // the trim's last decision ends with the tracking average, rounded (W ends on its last step)
   always_comb begin
@@ -198,7 +205,7 @@ module sar #(
   logic [3:0] x_sel_d, y_sel_d;
   logic       sample_rise_d, latch_last_d, swap_d, comp_en_d, done_d;
   logic       in_b_d;
-  logic [CNT_W-1:0] half_d;
+  logic [CNT_W-1:0] a_d, b_d;
 
   always_comb begin
     x_sel_d       = SEL_NORM;
@@ -208,8 +215,9 @@ module sar #(
     swap_d        = 1'b0;
     comp_en_d     = 1'b0;
     done_d        = 1'b0;
-    half_d        = state_cycles(trim_d, k_d);
-    in_b_d        = (phase_d == DECIDE) && (cnt_d >= half_d);
+    a_d           = a_cycles(trim_d, k_d);
+    b_d           = b_cycles(trim_d, k_d);
+    in_b_d        = (phase_d == DECIDE) && (cnt_d >= a_d);
     case (phase_d)
       SETTLE, DECIDE: begin
         comp_en_d = 1'b1;
@@ -231,7 +239,7 @@ module sar #(
         endcase
         if (phase_d == DECIDE) begin
           sample_rise_d = !in_b_d;
-          latch_last_d  = (cnt_d == half_d + half_d - 1'b1);
+          latch_last_d  = (cnt_d == a_d + b_d - 1'b1);
         end
       end
       DONE: done_d = 1'b1;
@@ -290,7 +298,7 @@ module sar #(
       sample_keep <= 1'b1;
       latch_half  <= 1'b0;
     end else begin
-      sample_keep <= !((phase == DECIDE) && (cnt == state_cycles(trim, k) - 1'b1));
+      sample_keep <= !((phase == DECIDE) && (cnt == a_cycles(trim, k) - 1'b1));
       latch_half  <= (phase == DECIDE) && decision_end;
     end
   end

@@ -32,8 +32,9 @@ module sar_tb;
       e_flip_cmp (.finished(finished[6]));
 
   // other state lengths, without and with decision noise
-  sar_env #(.NAME("y_fine2"), .PLAN(2), .Y_FINE_CYCLES(2)) e_extra1 (.finished(finished[7]));
-  sar_env #(.NAME("y_fine4_noisy"), .PLAN(2), .Y_FINE_CYCLES(4), .CMP_NOISE(0.5e-3), .SEED(37))
+  sar_env #(.NAME("y_fine22"), .PLAN(2), .Y_FINE_A(2), .Y_FINE_B(2)) e_extra1 (.finished(finished[7]));
+  sar_env #(.NAME("y_fine43_noisy"), .PLAN(2), .Y_FINE_A(4), .Y_FINE_B(3), .CMP_NOISE(0.5e-3),
+            .SEED(37))
       e_extra2 (.finished(finished[8]));
 
   // the X entry flipped alone must spoil the X search and nothing else
@@ -84,7 +85,8 @@ module sar_env #(
     parameter bit          OWN_PARAMETERS = 1'b0,
     parameter logic [2:0]  POLARITY       = 3'b111,
     parameter int unsigned COARSE_CYCLES  = 2,
-    parameter int unsigned Y_FINE_CYCLES  = 3,
+    parameter int unsigned Y_FINE_A       = 3,
+    parameter int unsigned Y_FINE_B       = 4,
     parameter real         K              = 1.0,
     parameter real         X_LSB          = 1.0e-3,
     parameter real         Y_LSB          = 1.0e-3,
@@ -108,16 +110,17 @@ module sar_env #(
   localparam real PIN_Y      = -0.211;
   // a state stands this long before sample falls (A) or latch rises (B)
   localparam real T_COARSE   = (COARSE_CYCLES - 0.5) * 100.0 - 1.0;
-  localparam real T_Y_FINE   = (Y_FINE_CYCLES - 0.5) * 100.0 - 1.0;
+  localparam real T_Y_A      = (Y_FINE_A - 0.5) * 100.0 - 1.0;
+  localparam real T_Y_B      = (Y_FINE_B - 0.5) * 100.0 - 1.0;
   localparam real T_CLK      = 100.0;
   localparam int  BUDGET     = 200;
-  // X and Y: 5 coarse and 8 tracking decisions; W: 6 coarse; each trim starts with 2 settling
+  // X and Y: 5 coarse and 8 tracking decisions; W: 5 coarse; each trim starts with 2 settling
   // cycles; only the Y trim's tracking decisions take longer states
   localparam int  DECISIONS_XY = 13;
-  localparam int  DECISIONS_W  = 6;
+  localparam int  DECISIONS_W  = 5;
   localparam int  EXPECTED   = 2 + 1 + (2 + 13 * 2 * COARSE_CYCLES)
-                               + (2 + 5 * 2 * COARSE_CYCLES + 8 * 2 * Y_FINE_CYCLES)
-                               + (2 + 6 * 2 * COARSE_CYCLES);
+                               + (2 + 5 * 2 * COARSE_CYCLES + 8 * (Y_FINE_A + Y_FINE_B))
+                               + (2 + 5 * 2 * COARSE_CYCLES);
   localparam int  MAX_MSG    = 20;
 
   integer fails = 0, reset_unknowns = 0, cases = 0, misses = 0, msgs = 0, unknown_msgs = 0;
@@ -159,7 +162,8 @@ module sar_env #(
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end else begin : g_dut
-    sar #(.POLARITY(POLARITY), .COARSE_CYCLES(COARSE_CYCLES), .Y_FINE_CYCLES(Y_FINE_CYCLES)) dut (
+    sar #(.POLARITY(POLARITY), .COARSE_CYCLES(COARSE_CYCLES), .Y_FINE_A(Y_FINE_A),
+          .Y_FINE_B(Y_FINE_B)) dut (
         .clk, .rst_n, .bias_ok, .cmp, .x_sel, .y_sel, .sample, .latch, .swap, .comp_en,
         .code_x, .code_y, .code_w, .half_x, .half_y, .half_w, .done, .sat);
   end
@@ -247,8 +251,7 @@ module sar_env #(
     endcase
   endfunction
 
-  // the search's steps in half-LSB units: binary to 1 LSB, then X and Y track in half LSBs,
-  // W ends with half an LSB
+  // the search's steps in half-LSB units: binary to 1 LSB, then X and Y track in half LSBs
   function automatic int step_of(input int t, input int k);
     return (k < 5) ? 32 >> k : 1;
   endfunction
@@ -280,7 +283,7 @@ module sar_env #(
     if (s < 0 || s % 2 == 1)
       fail($sformatf("sample fell outside a state A (x_sel %b y_sel %b swap %b)", x_sel, y_sel, swap));
     if (!comp_en) fail("sample fell with comp_en low");
-    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_FINE : T_COARSE;
+    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_A : T_COARSE;
     if ($realtime - t_mux < need)
       fail($sformatf("state A stood %0.0f ns before sample fell", $realtime - t_mux));
     if ($realtime - t_code < need)
@@ -302,7 +305,7 @@ module sar_env #(
                      x_sel, y_sel, swap));
     if (sample) fail("latch rose while sampling");
     if (!comp_en) fail("latch rose with comp_en low");
-    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_FINE : T_COARSE;
+    need = (t >= 0 && is_long(t, decisions[t])) ? T_Y_B : T_COARSE;
     if ($realtime - t_mux < need)
       fail($sformatf("state B stood %0.0f ns before latch rose", $realtime - t_mux));
     if ({code_w, code_y, code_x} !== codes_a || {half_w, half_y, half_x} !== halves_a)
@@ -427,10 +430,11 @@ module sar_env #(
     return 0.5 * (lo + hi);
   endfunction
 
-  // The correction is code + half/2 (LSB). Without comparator error the search ends within
-  // half an LSB of the null. A decision error e, |e| at most E in LSB (|e| over the difference's
-  // step per code), lets the X and Y tracking wander within E + 1/2 of the null; its average is
-  // rounded to half an LSB, so the bound is E + 3/4. The null is clipped to the range, 0 to 63.5.
+  // The correction is code + half/2 (LSB). Without comparator error the X and Y searches end
+  // within half an LSB of the null. A decision error e, |e| at most E in LSB (|e| over the
+  // difference's step per code), lets the tracking wander within E + 1/2 of the null; its
+  // average is rounded to half an LSB, so the bound is E + 3/4. W's binary search ends within
+  // E + 1 LSB. The null is clipped to the range, 0 to 63.5.
   function automatic real clip(input real c);
     return c < 0.0 ? 0.0 : c > 63.5 ? 63.5 : c;
   endfunction
@@ -443,7 +447,8 @@ module sar_env #(
     step = pair_difference(t, clip(null_at) + 0.5) - pair_difference(t, clip(null_at) - 0.5);
     step = step < 0.0 ? -step : step;
     err = worst_error[t] / step;
-    bound = (err == 0.0) ? 0.5 + 1.0e-6 : err + 0.75 + 1.0e-6;
+    if (t == 2) bound = err + 1.0 + 1.0e-6;
+    else        bound = (err == 0.0) ? 0.5 + 1.0e-6 : err + 0.75 + 1.0e-6;
     found = 0.5 * $itor(corr);
     hit = (found - clip(null_at) <= bound) && (clip(null_at) - found <= bound);
     if (expect_null && !hit)
@@ -624,10 +629,10 @@ module sar_env #(
         for (v = -34.0; v <= 34.0; v = v + 0.25) search(-2.1, v, 0.4);
         for (v = -34.0; v <= 34.0; v = v + 0.25) search(0.9, -1.6, v);
 
-        // bias_ok up to 4.5 us after the release of reset (the budget leaves 4.7 us)
+        // bias_ok up to 4.3 us after the release of reset, all that the budget leaves
         search(5.5, -9.25, 14.0, 1);
         search(-5.5, 9.0, -14.0, 17);
-        search(21.0, -13.0, 6.6, 45);
+        search(21.0, -13.0, 6.6, 43);
 
         // bias_ok dropped in the Y trim, a 20 ns glitch in the X trim, rst_n in the output trim
         interrupt(7.0, -11.0, 2.5, 60, 1000.0, 0);

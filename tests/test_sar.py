@@ -15,30 +15,31 @@ VVP_IN_DECK = '"$ROOT/build/sar.vvp"'
 # The decisions that the deck's cmp source gives, one list a trim, in order.
 DECISIONS = {"x": [1, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 0],
              "y": [0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0],
-             "w": [1, 0, 0, 1, 1, 1]}
+             "w": [1, 0, 0, 1, 1]}
 TRIMS = ["x", "y", "w"]
 CLOCK_NS = 100.0
-DONE_CYCLE = 153  # rising edges from the release of reset to the one that raises done
+DONE_CYCLE = 157  # rising edges from the release of reset to the one that raises done
 
 
 def schedule():
-    """(trim, index, first cycle, cycles a state) of every decision: two cycles a state, three
-    for the Y trim's tracking; each trim starts two cycles after the last one ends."""
+    """(trim, index, first cycle, cycles of the decision) of every decision: two cycles in each
+    state, three in state A and four in state B for the Y trim's tracking; each trim starts two
+    cycles after the last one ends."""
     out, cycle = [], 5
     for trim in TRIMS:
         for j in range(len(DECISIONS[trim])):
-            state = 3 if trim == "y" and j >= 5 else 2
-            out.append((trim, j, cycle, state))
-            cycle += 2 * state
+            length = 7 if trim == "y" and j >= 5 else 4
+            out.append((trim, j, cycle, length))
+            cycle += length
         cycle += 2
     return out
 
 
 def test_schedule():
     first = {trim: cycle for trim, j, cycle, _ in schedule() if j == 0}
-    assert first == {"x": 5, "y": 59, "w": 129}
-    trim, j, cycle, state = schedule()[-1]
-    assert (trim, j) == ("w", 5) and cycle + 2 * state == DONE_CYCLE
+    assert first == {"x": 5, "y": 59, "w": 137}
+    trim, j, cycle, length = schedule()[-1]
+    assert (trim, j) == ("w", 4) and cycle + length == DONE_CYCLE
 CMP_SOURCE = "CMP_SOURCE"
 
 # Mux selects as numbers, one-hot {neg 8, pos 4, zero 2, norm 1}: (x, y) in states A and B.
@@ -100,7 +101,7 @@ def test_figures_parser():
 def steps(trim):
     """The search's steps in half-LSB units."""
     if trim == "w":
-        return [32, 16, 8, 4, 2, 1]
+        return [32, 16, 8, 4, 2]
     return [32, 16, 8, 4, 2] + [1] * 8
 
 
@@ -120,10 +121,10 @@ def expected_corrections(trim, decisions):
 
 
 def test_expected_corrections():
-    during, final = expected_corrections("w", [1, 1, 0, 1, 0, 0])
-    assert during == [64, 96, 112, 104, 108, 106] and final == 105
-    during, final = expected_corrections("w", [0, 0, 0, 0, 0, 0])
-    assert during == [64, 32, 16, 8, 4, 2] and final == 1
+    during, final = expected_corrections("w", [1, 1, 0, 1, 0])
+    assert during == [64, 96, 112, 104, 108] and final == 106
+    during, final = expected_corrections("w", [0, 0, 0, 0, 0])
+    assert during == [64, 32, 16, 8, 4] and final == 2
     during, final = expected_corrections("x", [1] * 13)
     assert during[:7] == [64, 96, 112, 120, 124, 126, 127] and final == 127
     # tracking between 65 and 66 averages to 65.5 and rounds up

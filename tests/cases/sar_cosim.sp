@@ -5,9 +5,9 @@ sar_cosim: the search logic in ngspice through d_cosim, driven by voltage source
 * the cycle at which done rises, and holds the printed values to them. Time points: the first
 * rising clock edge after the release is at 350.5 ns (cycle 1); cycle n's rising edge is at
 * 350.5 ns + (n - 1) x 100 ns. A decision takes two cycles in state A and two in state B,
-* except the Y trim's eight tracking decisions, which take three and three: the X trim's 13
-* decisions start at cycle 5, the Y trim's 13 at 59 (its tracking at 79), the W trim's 6 at 129,
-* and done rises at 153. The cmp level for a decision is set 10 ns after its first edge, and the
+* except the Y trim's eight tracking decisions, which take three and four: the X trim's 13
+* decisions start at cycle 5, the Y trim's 13 at 59 (its tracking at 79), the W trim's 5 at 137,
+* and done rises at 157. The cmp level for a decision is set 10 ns after its first edge, and the
 * logic reads it at the rising edge that ends the decision.
 
 .param vdd = 1.8
@@ -37,7 +37,7 @@ bends ends 0 v = (v(done) + 2*v(sat)) / {vdd}
 
 .control
 save corrx corry corrw xsel ysel flags ends done rst_n clk half
-tran 0.5n 16.3u 0 0.5n
+tran 0.5n 16.6u 0 0.5n
 
 unlet t_release
 meas tran t_release when v(rst_n)=v(half) rise=1
@@ -53,31 +53,35 @@ meas tran t_done when v(done)=v(half) rise=1
 let t_done_ns = t_done * 1e9
 echo "t_done_ns = $&t_done_ns"
 
-* Decision k (0 to 31: X 0..12, Y 13..25, W 26..31) starts at cycle p with h cycles a state;
-* read in its first cycle (state A, sampling), in state A's last cycle a quarter and three
-* quarters through (sample falls at the falling edge), in state B's first cycle (codes), and in
-* state B's last cycle a quarter through (not yet latched) and three quarters through (latched).
+* Decision k (0 to 30: X 0..12, Y 13..25, W 26..30) starts at cycle p with ha cycles in state
+* A and hb in state B; read in its first cycle (state A, sampling), in state A's last cycle a
+* quarter and three quarters through (sample falls at the falling edge), in state B's first
+* cycle (codes), and in state B's last cycle a quarter through (not yet latched) and three
+* quarters through (latched).
 let k = 0
-while k < 32
+while k < 31
   let p = 5 + 4 * k
-  let h = 2
+  let ha = 2
+  let hb = 2
   if k > 12
     let p = 59 + 4 * (k - 13)
   end
   if k > 17
-    let p = 79 + 6 * (k - 18)
-    let h = 3
+    let p = 79 + 7 * (k - 18)
+    let ha = 3
+    let hb = 4
   end
   if k > 25
-    let p = 129 + 4 * (k - 26)
-    let h = 2
+    let p = 137 + 4 * (k - 26)
+    let ha = 2
+    let hb = 2
   end
   let ta = 350.5n + (p - 1) * 100n + 50n
-  let tc2a = 350.5n + (p + h - 2) * 100n + 25n
-  let tc2b = 350.5n + (p + h - 2) * 100n + 75n
-  let tb = 350.5n + (p + h - 1) * 100n + 50n
-  let tb2 = 350.5n + (p + 2 * h - 2) * 100n + 25n
-  let tl = 350.5n + (p + 2 * h - 2) * 100n + 75n
+  let tc2a = 350.5n + (p + ha - 2) * 100n + 25n
+  let tc2b = 350.5n + (p + ha - 2) * 100n + 75n
+  let tb = 350.5n + (p + ha - 1) * 100n + 50n
+  let tb2 = 350.5n + (p + ha + hb - 2) * 100n + 25n
+  let tl = 350.5n + (p + ha + hb - 2) * 100n + 75n
   unlet va
   meas tran va find v(xsel) at=$&ta
   echo "xsel_a_$&k = $&va"
@@ -123,8 +127,8 @@ while k < 32
   let k = k + 1
 end
 
-* After done (cycle 156).
-let tf = 350.5n + 155 * 100n + 50n
+* After done (cycle 160).
+let tf = 350.5n + 159 * 100n + 50n
 unlet va
 meas tran va find v(corrx) at=$&tf
 echo "corr_x_final = $&va"
