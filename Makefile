@@ -51,7 +51,7 @@ clean:
 # (make -j3 crossings); a run's printed figures are left in build/crossings/BENCH.CORNER.txt
 CROSS_CONFIG := signoff/crossings/crossings.toml
 CROSS_CORNERS := ss_1v62_0c ff_1v62_85c ss_1v62_0c_rclow ff_1v98_85c_rchigh ss_1v98_85c
-CROSS_BENCHES := startup loop op ac dac mux vi comp calnoise cal
+CROSS_BENCHES := startup loop op ac dac mux vi comp calnoise settle cal
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/crossings/$(b).$(c).txt))
 
 .PHONY: crossings
@@ -120,10 +120,10 @@ model-records: model rtl extract
 	done
 	python3 benches/model_records.py build/model_records $(MODEL_RECORD_CORNERS)
 
-# the comparator's response to a step at its input at both state lengths, outside CI: its
+# the comparator's response to a step at its input at both decision timings, outside CI: its
 # noise bandwidth against calnoise's two poles and the benches' held noise source
 # (doc/comp_noise.md)
 .PHONY: comp-noise
 comp-noise:
 	/usr/bin/time -f "cpu %U s user, %S s system" signoff sim signoff/records/comp_noise.toml \
-	  comp_step --at h=2,3 -j 3 --out build/comp_noise
+	  comp_step --at y=0,1 -j 3 --out build/comp_noise

@@ -1,13 +1,16 @@
 comp_step: the calibration comparator's response at its latch to a small step at its input
-* One decision at the search's timing, state A of h cycles from tb - h*100 ns, sample falling
-* 50 ns before state B at tb, latch rising h*100 - 50 ns into it. A 1 mV step on the input at
+* One decision at the search's timing: state A of ha cycles from tb - ha*100 ns, sample falling
+* 50 ns before state B at tb, latch rising hb*100 - 50 ns into it; two and two cycles, or
+* with y = 1 the Y trim's tracking decisions, three and four. A 1 mV step on the input at
 * tau moves the latch input difference by s(tau) times the gain that state B's own 1 mV step
 * gives; tau runs over the whole decision in 2 ns steps. The post script turns s into the
 * decision's noise bandwidth and into what a held random source reaches.
-.param h=2
+.param y=0
+.param ha={y ? 3 : 2}
+.param hb={y ? 4 : 2}
 .param tb=400n
-.param tsr={tb - h*100n}
-.param tl={tb + h*100n - 50n}
+.param tsr={tb - ha*100n}
+.param tl={tb + hb*100n - 50n}
 .param tau=10u amp=0 dv=0
 
 vsup vdd 0 {vdd}
@@ -37,25 +40,29 @@ xb3 lt_s vss vss vdd vdd latch  sky130_fd_sc_hd__buf_2
 xb4 sw_s vss vss vdd vdd swap   sky130_fd_sc_hd__buf_2
 xdut inp inn sample latch swap en ibn out vdd vss comp
 bvd vd 0 v = v(xdut.o3p) - v(xdut.o3n)
-vph ph 0 {h}
+vpha pha 0 {ha}
+vphb phb 0 {hb}
 
 * the StrongARM's regeneration needs the small relative tolerance of the other comparator decks
 .option trtol=1
 
 .control
 set noaskquit
-save vd ph
+save vd pha phb
 op
-let hc = v(ph)
-set hcs = "$&hc"
+let ha = v(pha)
+let hb = v(phb)
+set has = "$&ha"
+set hbs = "$&hb"
 destroy all
 setplot const
-let hc = $hcs
-let tlv = 400n + hc*100n - 50n
+let ha = $has
+let hb = $hbs
+let tlv = 400n + hb*100n - 50n
 let tm = tlv - 0.3n
-let t0 = 400n - hc*100n - 20n
+let t0 = 400n - ha*100n - 20n
 let npts = floor((tlv - t0)/2n) + 1
-echo "$&hc $&tlv" > step_marks.txt
+echo "$&ha $&hb $&tlv" > step_marks.txt
 * reference and gain runs, then one run a step time
 alterparam amp = 0
 alterparam dv = 0

@@ -55,10 +55,16 @@ xlogic l_clk l_rst_n l_bias_ok l_cmp xs0 xs1 xs2 xs3 ys0 ys1 ys2 ys3 sample latc
 save v(wp) v(wn) v(xp) v(xn) v(yp) v(yn) v(done) i(vsup)
 * a 50 ns step ceiling, as in the cal bench, where the grid's figures agree with
 * a 10 ns one to 0.001 %FS at tt in 58 % of the CPU time
+* The decision noise stops with done, the clock after the idle-current window: the logic then
+* holds its outputs, and the clock reaches no analog node but the buffer that feeds the logic.
 stop when v(done) > 0.9
 tran 10n 47.9u 0 50n
 delete all
 alter @vnz[trrandom] = [ 2 25n 9.9u 0 0 ]
+stop when time > 33u
+resume
+delete all
+alter @vclk[pulse] = [ 0 0 1.05u 1n 1n 49n 100n ]
 resume
 meas tran done_at_32 find v(done) at=32u
 * idle current: search done, inputs at zero, clock running

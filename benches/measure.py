@@ -483,7 +483,7 @@ def held_response(tau, s, hold, phases=25):
 def post_comp_step(d):
     """comp_step: the comparator's step response at its latch, its noise bandwidth against
     calnoise's two poles, and its response to the benches' held noise source."""
-    half, t_latch = read_marks(os.path.join(d, "step_marks.txt"), 2)
+    cycles_a, cycles_b, t_latch = read_marks(os.path.join(d, "step_marks.txt"), 3)
     path = os.path.join(d, "step_s.txt")
     if not os.path.isfile(path):
         raise MeasureError(f"missing data file {path}")
@@ -510,7 +510,8 @@ def post_comp_step(d):
     s.append(0.0)
     bw = step_noise_bandwidth(tau, s)
     low, high = held_response(tau, s, HELD_NOISE_S)
-    _emit("state_cycles", half, "%d")
+    _emit("state_a_cycles", cycles_a, "%d")
+    _emit("state_b_cycles", cycles_b, "%d")
     _emit("gain_to_latch", gain, "%.1f")
     _emit("noise_bw_mhz", bw / 1e6, "%.2f")
     _emit("calnoise_bw_mhz", math.pi / 2 * sum(CALNOISE_POLES_HZ) / 1e6, "%.2f")

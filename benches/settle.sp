@@ -5,7 +5,7 @@ rank_product settle: W at the comparator's sample and latch instants against its
 * (Y zero, X +ref and -ref) and the output trim (X = Y = 0, swap 0 and 1). sample
 * rises with each state A and falls sample_ns into it; latch rises latch_ns into
 * each state B and falls at its end. The Y trim's instants are y_sample_ns and
-* y_latch_ns, those of its tracking decisions, whose states are three cycles long.
+* y_latch_ns, those of its tracking decisions (three cycles in state A, four in B).
 * The post script compares W after each change with the mean of the state's last
 * 100 ns.
 .include $ROOT/cells/rank_product.spice
@@ -14,7 +14,7 @@ rank_product settle: W at the comparator's sample and latch instants against its
 .param sample_ns=150
 .param latch_ns=150
 .param y_sample_ns=250
-.param y_latch_ns=250
+.param y_latch_ns=350
 .param ts={state_ns*1n}
 .param tsa={sample_ns*1n}
 .param tla={latch_ns*1n}

@@ -336,3 +336,159 @@ trim with its state A at X = +Vref (O1 to O4; not built).
      - B
      - Check against the raw W_os spread.
      - Not built in this round.
+
+Review of the whole macro (R16 to R23)
+--------------------------------------
+
+Runs and reading of the macro as built at 44e60db, outside CI. Before and after
+figures come from the runs named; "CI" is the CI run given in README.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 30 31
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run, result
+   * - R16
+     - Decision noise moves the codes: with seeded noise at the comparator
+       sized to calnoise's 0.5 mV, a code moved one LSB in 7 of 8 samples at
+       tt, the X and Y residuals reached about one LSB, and at ss sample 7's
+       Y search ended 3 LSB off (Y offset -2.83 mV, feedthrough -43.2 dB).
+       The transients had no noise.
+     - A
+     - The cal and grid benches carry a seeded source (sigma 1.5 mV held
+       25 ns) between the amplifier's outputs and the comparator, sized from
+       the comparator's own step response (doc/comp_noise.md): at least 1.15
+       to 1.45 times calnoise's estimate. The search runs five binary steps
+       to 1 LSB and then, for X and Y, eight half-LSB tracking steps whose
+       corrections are averaged, so that no single decision sets the code.
+       calnoise's figure for X and Y becomes that of the code, the mean of
+       eight decisions (0.443 times the decision's).
+     - Project rows x_offset_residual and y_offset_residual (1 mV, every
+       sample) on the cal bench with the noise in; logic bench (noise up to
+       1.1 mV rms in its environments); rows cal_noise_x and cal_noise_y.
+       Before (the noisy copy at review): residuals near one LSB, 2.83 mV
+       worst. After: CI figures in README.md.
+   * - R16a
+     - Calnoise was suspected of missing how the comparator responds to
+       noise (a decision at review needed 1.8 mV to flip where the filtered
+       noise was 1.22 mV).
+     - B
+     - None needed: the comparator's step response gives a noise bandwidth
+       of 17.5 to 32.6 MHz against calnoise's 40.1 MHz, so calnoise errs
+       high. The decision at review was latched 200 ns after the X
+       reversal, where W was still 0.35 to 0.73 mV from its settled value
+       (R18).
+     - make comp-noise, doc/comp_noise.md.
+   * - R17
+     - bias_ok was high while the bias was dead (5.4 to 9.3 us at tt): with
+       both of its currents at zero the PMOS leakage won. A reset released
+       during the ramp would start a search on a dead bias.
+     - A
+     - A clamp holds bias_ok low while the tails are dead (released at 14 to
+       26 % of the final tail current, quasi-static).
+     - Project row bias_ok_dead (startup bench, a 10 us and a 200 us ramp):
+       before 61,950 / 31,150 / 83,200 ns at tt / ss / ff, after 0 at every
+       corner and crossing. The grid bench releases reset during the ramp
+       (at 0.54 V of supply) with the clock running, at every corner, and
+       its rows hold; the logic bench waits out bias_ok in its cases.
+   * - R18
+     - W still rang when the comparator latched: in the Y trim's state pair
+       (X reversed) W was 0.30 / 0.57 / 0.31 mV from its settled value at the
+       sample instant and up to 0.5 mV at 100 ns after the change (settle
+       bench, tt / ss / ff). The X converter's followers slew on I_B after
+       the reversal; the common-mode steps reach W through asymmetries of
+       the core and the trims. No bench showed the followers, the vs
+       regulator or the replica loop.
+     - A
+     - Loop benches for the three loops. The search latches on the falling
+       edge, 150 ns into a two-cycle state; the Y trim's tracking decisions
+       sample 250 ns into a three-cycle state A and latch 350 ns into a
+       four-cycle state B. With a 250 ns latch, CI-scale runs left the Y
+       residual at 1.32 mV (ss sample 3) and 1.11 mV (tt sample 7); at 350 ns
+       the same samples read 0.28 and 0.38 mV.
+     - Project rows vix_pm, vs_pm (45 deg), replica_margin (the loop's |T|
+       stays 2 dB or more below unity, so it has no phase margin to state),
+       latch_settling (0.1 mV at the search's instants) at every corner.
+   * - R19
+     - The offsets return when the temperature moves after calibration: W(0,
+       0) reached 1.40 mV (ss sample 6, 0 to 85 C), X -1.55 mV, Y 1.06 mV.
+     - B
+     - None in the circuit: dac_w's correction, a fraction of I_T through Rf,
+       does not follow the quad's offset, which scales as 1/T. The datasheet
+       states the move and when to calibrate again.
+     - The cal bench is a command bench that holds the codes found and finds
+       the .op at 0, 27 and 85 C in the same mismatch sample (row
+       cal_hold_agreement: the held .op equals the transient within 15 uV);
+       project row offset_after_temperature (1 %FS).
+   * - R20
+     - Static feedthrough had no row: the x^2 term at Y = 0 reached about
+       3.6 mV (-40.9 dB), and the locked row reads the 1 MHz component only.
+     - A
+     - Rows on the calibrated grid's largest |W(X, 0) - W(0, 0)| and on the
+       burst's peak over its first 15 harmonics.
+     - Project rows static_feedthrough and feedthrough_peak (-40 dB, every
+       sample).
+   * - R22
+     - vi_headroom did not probe the devices that had run short.
+     - B
+     - The row probes I_B's sources, the followers' feedback devices, xmtr1,
+       the loop mirror and cascodes and the DAC units at their extreme
+       codes. It found the loop cascode mp0c 41 mV short at ff; its bias is
+       now a diode and a resistor, which keeps mp0's drain 0.30 V below vdd
+       at every corner.
+     - vi bench, row vi_headroom: 114.6 / 99.1 / 71.0 / 64.2 mV at tt / ss /
+       ff / ss_1v62_0c_rclow (schematic).
+   * - R23
+     - make sim stopped on a fresh clone: it built the logic but not the
+       drawn core's extraction.
+     - B
+     - make sim (and make model-records, make comp-sweep) build the
+       extraction; .ci/run runs make sim on its clean clone before make
+       test.
+     - .ci/run.
+   * - D1
+     - The datasheet gave every trim step as 1 mV and the range as +/-31.5
+       mV; the model bench's block runs give 1.05 to 1.45 mV.
+     - C
+     - The datasheet gives each trim's step and range by corner.
+     - Model bench figures x_lsb_mv, y_lsb_mv, w_lsb_mv.
+   * - D2
+     - The datasheet said the loop sets I_T = 2 Vref/Rd; it sets 2 Vref/Reff.
+     - C
+     - Corrected.
+     - Startup bench bias_ua.
+   * - D3
+     - The datasheet and R9 said that bias_ok holds the search in reset,
+       which it did not at zero bias.
+     - C
+     - True since R17; the datasheet states the threshold.
+     - Row bias_ok_dead.
+   * - D4
+     - The model's bandwidth was said to lie within 4 % of the ac bench's;
+       at ff it was 4.4 % off.
+     - C
+     - The datasheet gives both figures.
+     - Model and ac benches.
+   * - D5
+     - "328 MOSFETs" in merge_extracted.py and R14: the extraction has 320
+       MOSFETs and 8 resistor strips.
+     - C
+     - Corrected.
+     - make extract prints the counts.
+   * - D6
+     - The analog top's header claimed 20 fF on the trim nets; gp, gn, sa
+       and sb had none.
+     - C
+     - 20 fF on each, as the header says (also in the model bench's front).
+     - tests/test_model.py holds the model bench's loads to the top's.
+   * - X6
+     - Crossing ff_1v62_85c: vi_x_linearity 0.1029 %FS (limit 0.1) after the
+       R22 cascode fix raised I_B by 2.5 % there.
+     - B
+     - Listed: the followers' W/L trades this crossing against
+       core_nonlinearity at ss (0.442 %FS, limit 0.45).
+     - make crossings; signoff/pending.

@@ -655,7 +655,7 @@ def test_post_comp_step_known(tmp_path):
         x = 200e-9 + 2e-9 * k
         sv = 0.0 if x < 380e-9 else (1.0 if x < 400e-9 else 1 - math.exp(-(tl - x) / T))
         rows.append([x, ref + gain * 1e-3 * sv])
-    write_step_record(tmp_path, "2 5.5e-07\n", rows)
+    write_step_record(tmp_path, "2 2 5.5e-07\n", rows)
     r = run_post("comp_step", tmp_path)
     assert r.returncode == 0, r.stderr
     vals = dict(l.split(" = ") for l in r.stdout.strip().splitlines())
@@ -670,7 +670,7 @@ def test_post_comp_step_known(tmp_path):
 @pytest.mark.parametrize("text", ["", "0 1 2\n1e-9 1\n", "0 1 2\n1e-9 1\n2e-9 x\n3e-9 1\n",
                                   "1e-9 1 2\n1e-9 1\n2e-9 1\n3e-9 1\n"])
 def test_post_comp_step_bad_input_fails(tmp_path, text):
-    (tmp_path / "step_marks.txt").write_text("2 5.5e-07\n")
+    (tmp_path / "step_marks.txt").write_text("2 2 5.5e-07\n")
     (tmp_path / "step_s.txt").write_text(text)
     r = run_post("comp_step", tmp_path)
     assert r.returncode != 0

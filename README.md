@@ -122,8 +122,9 @@ CPU-s (105 CPU-minutes, almost all ngspice) and 17 min 38 s of wall time on an
 
 ## Commands
 
-    make sim        the main job: the grid bench at the typical corner (calibration,
-                    idle current, the 9 x 9 product grid), printing its figures
+    make sim        the main job: the grid bench at the typical corner (calibration with
+                    decision noise, idle current, the 9 x 9 product grid), printing its
+                    figures; builds the logic and the core's extraction first
     make layout     the drawn core from layout/core.tcl into build/layout/ (Magic)
     make extract    the core's C-only extraction, fingers merged, for the benches
     make layout-png doc/core_layout.png from the built layout
@@ -142,7 +143,10 @@ CPU-s (105 CPU-minutes, almost all ngspice) and 17 min 38 s of wall time on an
                     CI; results in doc/crossings.md)
     make comp-sweep the comparator's full residual sweep (outside CI; results in
                     doc/comp_sweep.md)
-    .ci/run         what CI runs: installs what the tests use, then `make test`
+    make comp-noise the comparator's response to a step at its input at both decision
+                    timings (outside CI; results in doc/comp_noise.md)
+    .ci/run         what CI runs: installs what the tests use, then `make sim` and
+                    `make test`
 
 The project needs the `signoff` tool (the project's sign-off command; `signoff
 help` describes it), ngspice 45 with XSPICE, Icarus Verilog, Magic, Netgen,
@@ -162,17 +166,21 @@ there with its reason.
   (tb/analog_model.sv); model/rank_product.va the Verilog-A model; flow/ the
   logic's OpenROAD flow script, settings and constraints; benches/ the ngspice
   decks, benches/measure.py (the post script for figures that need more than a
-  meas), the command benches model.py and logic.py, benches/model_records.py and
-  the generated grid stimuli.
+  meas), the command benches cal.py (the calibration transient, then the codes
+  found held at 0, 27 and 85 C), loops.py (three loops cut in place), model.py and
+  logic.py, benches/model_records.py and the generated grid stimuli.
 - signoff/rank_product.toml the whole macro's configuration (it includes the
   locked limits, signoff/rank_product.limits.toml); signoff/core.toml the drawn
   core's (DRC, LVS, extraction and the row core_nonlinearity; it includes
   signoff/core.limits.toml); signoff/pending the open items;
-  signoff/crossings/crossings.toml the crossing corners, run outside CI.
+  signoff/crossings/crossings.toml the crossing corners and
+  signoff/records/comp_noise.toml the comparator's step response, both run
+  outside CI.
 - tests/ pytest tests, tests/cases/ inputs written here, tests/faults/ the
   planted faults (patches applied to a copy by signoff).
 - doc/datasheet.md the datasheet; doc/datasheet_plots.py makes its curves.
 - doc/design_review.rst the review record (cases, fixes, tests);
-  doc/failures.md the design failures met and their fixes; doc/crossings.md and
-  doc/comp_sweep.md and doc/model_records.md the recorded long runs;
+  doc/failures.md the design failures met and their fixes; doc/crossings.md,
+  doc/comp_sweep.md, doc/comp_noise.md and doc/model_records.md the recorded long
+  runs;
   doc/core_layout.png the drawn core.

@@ -39,10 +39,12 @@ holds each result in a 6-bit trim DAC. It needs no setting-up procedure.
 | rst_n | input | logic, active low | asynchronous reset; its release starts a calibration |
 | done | output | logic | high once calibration has ended |
 | sat | output | logic | after done: a code ended at 0 or 63 |
-| code_x[5:0], code_y[5:0], code_w[5:0] | output | logic | the trim codes found, 32 at reset, 1 mV steps referred to X, Y and W |
+| code_x[5:0], code_y[5:0], code_w[5:0] | output | logic | the trim codes found, 32 at reset; one step is 1.05 to 1.45 mV referred to X, Y or W (table below) |
 
 The codes read out the offsets found before calibration: an X offset of +n mV gives code_x of
-about 32 − n.
+about 32 − n/lsb_x, with lsb_x the X trim's step at that corner. Each trim's half unit (half_x,
+half_y, half_w inside the macro) adds half a step; after calibration the X and Y half units
+hold the finest bit of their corrections, and the output trim's is off.
 
 ## Operating conditions
 
@@ -60,23 +62,36 @@ about 32 − n.
 
 The X converter (vi_x) is a degenerated pair with gm-boosted sense followers; its side currents
 I_T ± X/Rd are folded into the diode-connected log pair, which turns them into the voltage
-n·U_T·ln((1 + x)/(1 − x)) with x = X/(I_T·Rd). The Y converter steers I_T ± Y/Rd into the two pairs
-of the quad, and each pair repeats the log pair's current ratio. The quad's output currents differ
-by x·(I_A − I_B) = X·Y/(Rd·Vref), and the amplifier turns them into W through Rf. The replica
-converter, driven by Vref, closes a loop that sets I_T = 2·Vref/Rd, so the scale factor is a ratio
-of resistors (Rf/Rd) and of voltages, not of device parameters.
+n·U_T·ln((1 + x)/(1 − x)) with x = X/(I_T·Rd). The Y converter steers I_T ± Y/Reff into the two
+pairs of the quad, and each pair repeats the log pair's current ratio. The quad's output currents
+differ by x·(I_A − I_B), and the amplifier turns them into W through Rf. The replica converter,
+driven by Vref, closes a loop that sets I_T = 2·Vref/Reff, where Reff is the replica's effective
+degeneration (Rd plus the pair's source resistance), so that the Y converter's Reff cancels and
+the scale factor is a ratio of resistors (Rf/Rd) and of voltages. I_T is 15.1 µA at tt, 13.4 µA
+at ss and 17.2 µA at ff (startup bench, bias_ua, in the CI run given under Results).
 
 Every trim DAC is a 6-bit binary-weighted PMOS current-steering array with a half-size unit.
 dac_x adds a differential current at the log-pair nodes, dac_y at the quad sources and dac_w at
-the amplifier inputs. Each step is worth 1 mV referred to its own input, so each range is
-±31.5 mV. The units mirror the replica's diode, so the range tracks Rd over the corners.
+the amplifier inputs. The units mirror the replica's diode, so each range tracks Rd over the
+corners. Each trim's step, referred to its own input, and its range (half of codes 0 to 63) come
+from the model bench's block runs:
+
+| Trim | Step tt / ss / ff (mV) | Range ± tt / ss / ff (mV) |
+|---|---|---|
+| X (dac_x) | STEPX | RANGEX |
+| Y (dac_y) | STEPY | RANGEY |
+| Output (dac_w) | STEPW | RANGEW |
 
 ### Calibration
 
-Reset, or bias_ok low in the bias block, puts every code at 32, the muxes in their normal state
-and done low. Two clocks after reset release (with bias_ok high), the logic trims X, then Y, then
-the output. Each trim searches its 6 bits MSB first, six clock cycles a bit, and compares the
-output in two input states whose difference is twice the offset being trimmed.
+Reset, or bias_ok low, puts every code at 32 with its half unit off, the muxes in their normal
+state and done low. bias_ok is high when the replica's minus side carries more than I_T/4, and a
+clamp holds it low while the tails carry no current, so it is never high while the tail current
+is below half its final value, over a 10 µs or a 200 µs supply ramp (row bias_ok_dead). A reset
+released during the ramp therefore waits for the bias. Two clocks after rst_n and bias_ok are
+both high, the logic trims X, then Y, then the output. Each decision compares the output in two
+input states whose difference is twice the offset being trimmed, and the comparator's answer
+moves the trim's correction up or down.
 
 | Trim | X input | Y input | State B | Difference A − B |
 |---|---|---|---|---|
@@ -84,32 +99,49 @@ output in two input states whose difference is twice the offset being trimmed.
 | Y (dac_y) | +ref | zero | X = −ref | 2 · Y offset |
 | Output (dac_w) | zero | zero | comparator inputs swapped | 2 · W offset |
 
-| Clock edge of a bit | Action |
+The correction, code plus half unit, moves in half steps. Every trim starts with five binary
+steps of 16, 8, 4, 2 and 1 LSB from code 32. The X and Y trims then take eight tracking steps
+of half an LSB, up or down by each decision, and end on the mean of the eight corrections,
+rounded to half an LSB, so that no single noisy decision sets the code. The output trim ends on
+its fifth step, 1 LSB, which its 1 %FS row allows.
+
+A decision takes two cycles in state A and two in state B, except the Y trim's tracking
+decisions, which take three and four: in its state pair X reverses, and W settles within
+0.1 mV of its final value only about 250 ns after that (settle bench).
+
+| Edge of a decision (state A of a cycles, B of b) | Action |
 |---|---|
-| rising, cycle 0 | previous bit's decision applied, this bit's trial set, state A, sample = 1 |
-| falling, cycle 2 | sample = 0: the comparator's capacitors hold state A |
-| rising, cycle 3 | state B |
-| rising, cycle 5 | latch = 1: the comparator decides |
-| falling, cycle 5 | the decision is registered |
+| rising, first cycle of A | previous decision applied, this decision's correction set, state A, sample = 1 |
+| falling, last cycle of A | sample = 0: the comparator's capacitors hold state A (150 ns into it, 250 ns for the Y tracking) |
+| rising | state B |
+| falling, last cycle of B | latch = 1: the comparator decides (150 ns into state B, 350 ns for the Y tracking) |
+| rising, end of B | the decision is read and applied |
 
 | Rising edges after reset release | Step |
 |---|---|
 | 1 to 2 | release synchronised (rst_n and bias_ok high) |
 | 3 to 4 | X trim state A, comparator powered, settling |
-| 5 to 40 | X bits 5 to 0 |
-| 41 to 42 | Y trim state A, settling |
-| 43 to 78 | Y bits |
-| 79 to 80 | output trim state A, settling |
-| 81 to 116 | W bits |
-| 117 | done; muxes normal, comparator off, codes held |
+| 5 to 56 | X trim: 5 binary and 8 tracking decisions, 4 cycles each |
+| 57 to 58 | Y trim state A, settling |
+| 59 to 78 | Y trim: 5 binary decisions |
+| 79 to 134 | Y trim: 8 tracking decisions, 7 cycles each |
+| 135 to 136 | output trim state A, settling |
+| 137 to 156 | output trim: 5 binary decisions |
+| 157 | done; muxes normal, comparator off, codes held |
 
-Calibration takes 117 cycles (11.7 µs at 10 MHz) once bias_ok is high. In the cal bench, whose
-reset is released at the end of a 10 µs supply ramp, done rises 123 to 152 cycles after the
-release in CI's runs (121 to 153 at the crossings), because bias_ok is still low for the first of
-them. Each half unit is switched on
-when its own search ends, which centres the residual of the keep-or-clear search on zero. A low
-pulse on rst_n or bias_ok, however short, returns every output to its reset value at once, and
-the search starts again two clocks after both are high.
+Calibration takes 157 cycles (15.7 µs at 10 MHz) once bias_ok is high. In the cal bench, whose
+reset is released at the end of a 10 µs supply ramp, done rises CYCLES cycles after the release in
+the CI run's 24 samples, because bias_ok rises 1.5 µs (tt) to 3.4 µs (ss) after the ramp's end;
+the budget of 200 cycles leaves 4.3 µs for it. A low pulse on rst_n or bias_ok, however short,
+returns every output to its reset value at once, and the search starts again two clocks after
+both are high.
+
+### Offsets after a temperature change
+
+The calibration holds the offsets at the temperature where it ran. The output offset comes
+mostly from the quad pairs' threshold mismatch, whose effect scales as 1/T, while dac_w's
+correction, a fraction of I_T through Rf, does not follow it; the X and Y trims move much less.
+TEMPTEXT
 
 ## Results
 
@@ -238,7 +270,8 @@ core). k is the scale factor in units of (Rf/Rd)/Vref; the offsets are those at 
 x2 and x3 come from the quad's pair mismatch, so they are zero without mismatch. Note that the
 Y path pole is fitted from the front's response at the amplifier's corner frequency, where it
 has little weight, so its value moves widely between corners while the product's bandwidth does
-not. The model's bandwidth on Y lies within 4 % of the ac bench's (19.8, 15.9 and 24.8 MHz).
+not. The model's bandwidth on Y (19.7, 16.2 and 23.7 MHz) lies within 4.4 % of the ac bench's
+(19.8, 15.9 and 24.8 MHz in the CI run of 1886269), the most at ff.
 doc/model_records.md holds the model's long records: crossplots on a 10 mV step, a spectrum
 and the calibration over 1000 offset draws a corner.
 

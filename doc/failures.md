@@ -366,3 +366,26 @@ the schematic (signoff sim at the corner named), unless an entry says otherwise.
   moves an offset by 0.4 mV or more, and a wrong mismatch draw by mV (sample 1's
   codes under seed 2 differ by 11 mV at tt), so the check still tells a wrong
   sample. A longer X = Y = 0 plateau in cal.sp would let the limit come down.
+
+## Search logic: four-cycle decisions in the Y trim
+- Failed: with every decision two cycles in state A (sample falling 150 ns in) and two in
+  state B (latch 100 ns in), and decision noise in the cal bench, the Y offset after
+  calibration read 1.61 mV at tt and 1.55 and 2.14 mV at ss (2 samples each, limit 1 mV).
+- Cause: the Y trim's state pair reverses X, and W settles within 0.1 mV of its final value
+  only 230 to 250 ns after it (settle bench). Each decision read W while it moved by up to
+  2 mV, so the search's null sat about 1 LSB from the pair's.
+- First fix: the latch moved to the falling edge, so a two-cycle state gives 150 ns to the
+  sample and to the latch, and the Y trim's tracking decisions took three cycles a state
+  (250 ns). At CI scale (24 samples) the Y residual still reached 1.32 mV (ss sample 3) and
+  1.11 mV (tt sample 7).
+- Fix: the Y trim's tracking decisions latch 350 ns into a four-cycle state B (state A stays
+  three cycles): the same two samples read 0.28 and 0.38 mV. With four cycles in A and three
+  in B, ss sample 3 stayed at 1.32 mV, so the latch instant, not the sample, was short. To
+  stay inside 200 cycles the output trim ends at 1 LSB after five steps (its row allows 4 mV).
+
+## Cal bench: a comparison inside `let`
+- Failed: the half units printed as 1.8 and a file named 0.9 appeared in the run's folder;
+  the held-code deck refused the value.
+- Cause: `let h = v > 0.9` redirects the output to a file named 0.9 (the control language's
+  `>`), as the comparator bench met before.
+- Fix: `gt`.
