@@ -86,7 +86,7 @@ def calibration(runs, png):
     d = run_dir(runs, "cal", "tt_1v80_27c")
     t, (kx, ky, kw) = measure.read_wrdata(os.path.join(d, "cal_codes.txt"), 3)
     tw, (w,) = measure.read_wrdata(os.path.join(d, "cal_ft.txt"), 1)
-    span = (9.5e-6, 23e-6)
+    span = (9.5e-6, 28e-6)
     pick = [i for i, v in enumerate(t) if span[0] <= v <= span[1]]
     pickw = [i for i, v in enumerate(tw) if span[0] <= v <= span[1]]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.8, 4.4), sharex=True)
@@ -100,7 +100,7 @@ def calibration(runs, png):
     bottom.set_xlabel("time (us); reset released at 10 us")
     for ax in (top, bottom):
         ax.grid(True, lw=0.3)
-    top.set_title("Calibration, tt_1v80_27c, no mismatch, extracted core", fontsize=9)
+    top.set_title("Calibration, tt_1v80_27c, no mismatch, decision noise, extracted core", fontsize=9)
     save(fig, png)
 
 

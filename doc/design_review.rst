@@ -371,7 +371,10 @@ figures come from the runs named; "CI" is the CI run given in README.md.
        sample) on the cal bench with the noise in; logic bench (noise up to
        1.1 mV rms in its environments); rows cal_noise_x and cal_noise_y.
        Before (the noisy copy at review): residuals near one LSB, 2.83 mV
-       worst. After: CI figures in README.md.
+       worst. After (CI run of 8291289, 24 samples): X 0.07 to 1.02 mV (1
+       over, listed), Y 0.005 to 0.83 mV, feedthrough at most -53.4 dB,
+       output offset at most 0.40 %FS, cal_cycles at most 194; cal_noise_x
+       and cal_noise_y 0.22 to 0.24 and 0.19 to 0.22 mV.
    * - R16a
      - Calnoise was suspected of missing how the comparator responds to
        noise (a decision at review needed 1.8 mV to flip where the filtered
@@ -412,7 +415,9 @@ figures come from the runs named; "CI" is the CI run given in README.md.
        the same samples read 0.28 and 0.38 mV.
      - Project rows vix_pm, vs_pm (45 deg), replica_margin (the loop's |T|
        stays 2 dB or more below unity, so it has no phase margin to state),
-       latch_settling (0.1 mV at the search's instants) at every corner.
+       latch_settling (0.1 mV at the search's instants) at every corner. CI
+       run of 8291289: vix_pm 45.2 to 52.9 deg (45.2 at ss), vs_pm 74 to 80
+       deg, replica_margin 3.0 to 3.1 dB, latch_settling 0.031 to 0.058 mV.
    * - R19
      - The offsets return when the temperature moves after calibration: W(0,
        0) reached 1.40 mV (ss sample 6, 0 to 85 C), X -1.55 mV, Y 1.06 mV.
@@ -423,7 +428,9 @@ figures come from the runs named; "CI" is the CI run given in README.md.
      - The cal bench is a command bench that holds the codes found and finds
        the .op at 0, 27 and 85 C in the same mismatch sample (row
        cal_hold_agreement: the held .op equals the transient within 15 uV);
-       project row offset_after_temperature (1 %FS).
+       project row offset_after_temperature (1 %FS). CI run of 8291289:
+       0.08 to 0.96 %FS, W moving by up to 2.7 mV, X and Y offsets up to
+       1.52 and 0.99 mV at the other temperatures; agreement 0.4 to 7.4 uV.
    * - R20
      - Static feedthrough had no row: the x^2 term at Y = 0 reached about
        3.6 mV (-40.9 dB), and the locked row reads the 1 MHz component only.
@@ -431,7 +438,7 @@ figures come from the runs named; "CI" is the CI run given in README.md.
      - Rows on the calibrated grid's largest |W(X, 0) - W(0, 0)| and on the
        burst's peak over its first 15 harmonics.
      - Project rows static_feedthrough and feedthrough_peak (-40 dB, every
-       sample).
+       sample). CI run of 8291289: at most -42.1 dB each, ss sample 3.
    * - R22
      - vi_headroom did not probe the devices that had run short.
      - B
@@ -441,7 +448,7 @@ figures come from the runs named; "CI" is the CI run given in README.md.
        now a diode and a resistor, which keeps mp0's drain 0.30 V below vdd
        at every corner.
      - vi bench, row vi_headroom: 114.6 / 99.1 / 71.0 / 64.2 mV at tt / ss /
-       ff / ss_1v62_0c_rclow (schematic).
+       ff / ss_1v62_0c_rclow (schematic, CI run of 8291289).
    * - R23
      - make sim stopped on a fresh clone: it built the logic but not the
        drawn core's extraction.

@@ -74,13 +74,14 @@ Every trim DAC is a 6-bit binary-weighted PMOS current-steering array with a hal
 dac_x adds a differential current at the log-pair nodes, dac_y at the quad sources and dac_w at
 the amplifier inputs. The units mirror the replica's diode, so each range tracks Rd over the
 corners. Each trim's step, referred to its own input, and its range (half of codes 0 to 63) come
-from the model bench's block runs:
+from the model bench's block runs in the CI run given under Results (at ss_1v62_0c_rclow, the
+least: 32.5, 40.9 and 33.1 mV):
 
 | Trim | Step tt / ss / ff (mV) | Range ± tt / ss / ff (mV) |
 |---|---|---|
-| X (dac_x) | STEPX | RANGEX |
-| Y (dac_y) | STEPY | RANGEY |
-| Output (dac_w) | STEPW | RANGEW |
+| X (dac_x) | 1.096 / 1.056 / 1.137 | 34.5 / 33.3 / 35.8 |
+| Y (dac_y) | 1.402 / 1.330 / 1.482 | 44.2 / 41.9 / 46.7 |
+| Output (dac_w) | 1.207 / 1.078 / 1.339 | 38.0 / 33.9 / 42.2 |
 
 ### Calibration
 
@@ -130,8 +131,8 @@ decisions, which take three and four: in its state pair X reverses, and W settle
 | 157 | done; muxes normal, comparator off, codes held |
 
 Calibration takes 157 cycles (15.7 µs at 10 MHz) once bias_ok is high. In the cal bench, whose
-reset is released at the end of a 10 µs supply ramp, done rises CYCLES cycles after the release in
-the CI run's 24 samples, because bias_ok rises 1.5 µs (tt) to 3.4 µs (ss) after the ramp's end;
+reset is released at the end of a 10 µs supply ramp, done rises 171 to 173 cycles after the release at tt,
+190 to 194 at ss and 166 to 168 at ff in the CI run's 24 samples, because bias_ok rises 1.5 µs (tt) to 3.4 µs (ss) after the ramp's end;
 the budget of 200 cycles leaves 4.3 µs for it. A low pulse on rst_n or bias_ok, however short,
 returns every output to its reset value at once, and the search starts again two clocks after
 both are high.
@@ -141,86 +142,111 @@ both are high.
 The calibration holds the offsets at the temperature where it ran. The output offset comes
 mostly from the quad pairs' threshold mismatch, whose effect scales as 1/T, while dac_w's
 correction, a fraction of I_T through Rf, does not follow it; the X and Y trims move much less.
-TEMPTEXT
+In the CI run's 24 samples, each calibrated at its corner's temperature and then held at 0, 27
+and 85 C with the same codes (cal bench), W(0, 0) stays within 0.96 %FS (limit 1 %FS), after
+moves of up to 2.7 mV; the X offset reaches 1.52 mV and the Y offset 0.99 mV, after moves of up
+to 1.12 and 0.52 mV from the calibration temperature (transistors, extracted core). The output
+offset therefore holds its row over the whole range whatever the calibration temperature. To
+keep the X and Y offsets within 1 mV, the macro must be calibrated again after the temperature
+has moved by more than about 30 C from that of its last calibration, or at a fixed working
+temperature.
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of commit 1886269 (`.ci/run`, which
-runs `signoff run` on each configuration), transcribed from that run's spec/values.csv. Where a
-row asks for mismatch, the range over its 8 fixed-seed samples is given. "Transistors, extracted
-core" means the whole macro on transistors with the drawn core as its C-only extraction and every
-other block as its schematic (signoff prints these as "on the schematic", since only the core is
-drawn). The corner ss_1v62_0c_rclow is slow transistors at 1.62 V and 0 C with the kit's low
-resistors and capacitors. A noise figure is an estimate from .noise, because ngspice has no
-periodic noise analysis.
+Every figure below comes from the CI run of commit 8291289 on a clean clone (`.ci/run` with an
+empty HOME, which runs `make sim` and then `signoff run` on each configuration), transcribed from
+its spec/values.csv. Where a row asks for mismatch, the range over its 8 fixed-seed samples is
+given. "Transistors, extracted core" means the whole macro on transistors with the drawn core as
+its C-only extraction and every other block as its schematic (signoff prints these as "on the
+schematic", since only the core is drawn). The corner ss_1v62_0c_rclow is slow transistors at
+1.62 V and 0 C with the kit's low resistors and capacitors. A noise figure is an estimate from
+.noise, because ngspice has no periodic noise analysis. The cal and grid benches carry seeded
+decision noise at the comparator's inputs, 1.15 to 1.45 times calnoise's estimate
+(doc/comp_noise.md), so every figure of theirs is taken with the noise in.
 
 | Figure | Row | Bench | Limit | Unit | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c | ss_1v62_0c_rclow | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| Calibrated product error against (Rf/Rd)·X·Y/Vref, 9 by 9 grid | function_tt | grid | ≤ 10 | %FS | 3.21 |  |  |  | transistors, extracted core |
-| The same, every corner | function | grid | ≤ 10 | %FS | 3.21 | 6.02 | 1.48 | 6.10 | transistors, extracted core |
-| X-to-W feedthrough at Y = 0, 1 MHz, searched codes, 8 samples | feedthrough | cal | ≤ -40 | dB | -78.2 to -56.9 | -74.7 to -52.5 | -77.6 to -54.3 |  | transistors, extracted core |
-| Output offset after calibration, 8 samples | offset | cal | ≤ 1 | %FS | 0.0013 to 0.146 | 0.011 to 0.068 | 0.019 to 0.165 |  | transistors, extracted core |
-| Reset release to done, 8 samples | cal_cycles | cal | ≤ 200 | cycles | 129 to 130 | 149 to 152 | 123 to 125 |  | transistors, extracted core |
-| Deviation from the best-fit k·X·Y, calibrated 9 by 9 grid | nonlinearity | grid | ≤ 1 | %FS | 0.469 | 0.640 | 0.422 | 0.828 | transistors, extracted core |
-| Product -3 dB bandwidth on Y, X = +0.4 V | bandwidth | ac | ≥ 10 | MHz | 19.8 | 15.9 | 24.8 | 28.4 | transistors, extracted core |
-| Scale-factor change from 27 C over 0 to 85 C | drift | drift | ≤ 3 | % | 2.51 | 2.55 | 2.83 | 2.35 | transistors, extracted core |
-| Supply current, calibrated, idle | supply | grid | ≤ 500 | uA | 351 |  |  |  | transistors, extracted core |
-| Amplifier differential phase margin | tia_dm_pm | loop | ≥ 60 | deg | 87.2 | 95.0 | 75.6 | 79.4 | transistors, extracted core |
-| Amplifier common-mode phase margin | tia_cm_pm | loop | ≥ 45 | deg | 80.8 | 84.0 | 75.3 | 77.7 | transistors, extracted core |
-| Bias settled after a 10 µs supply ramp | startup_time | startup | ≤ 10 | us | 4.90 | 6.71 | 4.93 | 6.48 | transistors, extracted core |
-| Bias current after the ramp | startup_bias | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.1 | 17.8 | transistors, extracted core |
-| Model against transistors, 9 by 9 DC grid | model_agreement | model | ≤ 1 | %FS | 0.058 | 0.111 | 0.029 | 0.125 | model and transistors (extracted core) |
-| HD3 on Y, X at full scale (stretch) | hd3 | model | ≤ -46 | dBc | -54.4 | -56.0 | -51.9 | -56.0 | model |
+| Calibrated product error against (Rf/Rd)·X·Y/Vref, 9 by 9 grid | function_tt | grid | ≤ 10 | %FS | 3.44 |  |  |  | transistors, extracted core |
+| The same, every corner | function | grid | ≤ 10 | %FS | 3.44 | 6.10 | 1.72 | 6.24 | transistors, extracted core |
+| X-to-W feedthrough at Y = 0, 1 MHz, searched codes, 8 samples | feedthrough | cal | ≤ -40 | dB | -68.4 to -60.9 | -78.7 to -53.4 | -77.5 to -54.0 |  | transistors, extracted core |
+| Output offset after calibration, 8 samples | offset | cal | ≤ 1 | %FS | 0.0357 to 0.244 | 0.0198 to 0.338 | 0.0425 to 0.398 |  | transistors, extracted core |
+| Reset release to done, 8 samples | cal_cycles | cal | ≤ 200 | cycles | 171 to 173 | 190 to 194 | 166 to 168 |  | transistors, extracted core |
+| Deviation from the best-fit k·X·Y, calibrated 9 by 9 grid | nonlinearity | grid | ≤ 1 | %FS | 0.681 | 0.79 | 0.737 | 0.867 | transistors, extracted core |
+| Product -3 dB bandwidth on Y, X = +0.4 V | bandwidth | ac | ≥ 10 | MHz | 19.7 | 15.8 | 24.6 | 28.3 | transistors, extracted core |
+| Scale-factor change from 27 C over 0 to 85 C | drift | drift | ≤ 3 | % | 2.56 | 2.54 | 2.82 | 2.34 | transistors, extracted core |
+| Supply current, calibrated, idle | supply | grid | ≤ 500 | uA | 355 |  |  |  | transistors, extracted core |
+| Amplifier differential phase margin | tia_dm_pm | loop | ≥ 60 | deg | 87.6 | 95.1 | 76.6 | 79.8 | transistors, extracted core |
+| Amplifier common-mode phase margin | tia_cm_pm | loop | ≥ 45 | deg | 81.1 | 84.1 | 75.9 | 77.9 | transistors, extracted core |
+| Bias settled after a 10 µs supply ramp | startup_time | startup | ≤ 10 | us | 4.68 | 6.60 | 4.35 | 6.40 | transistors, extracted core |
+| Bias current after the ramp | startup_bias | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.2 | 17.8 | transistors, extracted core |
+| Model against transistors, 9 by 9 DC grid | model_agreement | model | ≤ 1 | %FS | 0.0611 | 0.115 | 0.0316 | 0.132 | model and transistors (extracted core) |
+| HD3 on Y, X at full scale (stretch) | hd3 | model | ≤ -46 | dBc | -54.4 | -56.0 | -52.1 | -56.1 | model |
 | Search logic: failed cases of 3055 | logic_bench | logic | ≤ 0 | failures | 0 |  |  |  | RTL (Icarus) |
 | Search logic: unknown outputs after reset | logic_reset | logic | ≤ 0 | outputs | 0 |  |  |  | RTL (Icarus) |
 | Search logic: detailed-route violations | flow_route | flow | ≤ 0 | violations | 0 |  |  |  | routed layout (OpenROAD, OpenSTA) |
-| Search logic: worst setup slack, slow and fast, 5 % derate | flow_setup | flow | ≥ 0 | ns | 1.29 |  |  |  | routed layout (OpenROAD, OpenSTA) |
-| Search logic: worst hold slack, slow and fast, 5 % derate | flow_hold | flow | ≥ 0 | ns | 0.304 |  |  |  | routed layout (OpenROAD, OpenSTA) |
-| X offset before calibration, 8 samples | x_offset_before | cal | none | mV | -0.430 to 8.23 | -0.613 to 9.27 | -0.223 to 6.86 |  | transistors, extracted core |
-| Y offset before calibration, 8 samples | y_offset_before | cal | none | mV | -1.64 to 1.56 | -1.63 to 1.85 | -1.55 to 1.22 |  | transistors, extracted core |
-| Output offset before calibration, 8 samples | out_offset_before | cal | none | mV | -4.38 to 11.3 | -5.16 to 13.2 | -3.60 to 9.28 |  | transistors, extracted core |
-| X offset after calibration, 8 samples | x_offset_after | cal | none | mV | -0.281 to 0.654 | -0.801 to 0.615 | -0.390 to 0.612 |  | transistors, extracted core |
-| Y offset after calibration, 8 samples | y_offset_after | cal | none | mV | -0.528 to 0.548 | -0.382 to 0.934 | -0.187 to 0.756 |  | transistors, extracted core |
-| Comparator residual offset, 8 samples | comp_residual | comp | ≤ 0.25 | mV | 0.005 to 0.053 | 0.0073 to 0.080 | 0.005 to 0.081 |  | schematic |
-| Comparator resolve time, 8 samples | comp_resolve | comp | ≤ 30 | ns | 0.772 to 0.888 | 1.28 to 1.58 | 0.593 to 0.703 |  | schematic |
-| Comparator current when off, 8 samples | comp_off | comp | ≤ 100 | nA | 0.110 to 0.112 | 0.084 to 0.085 | 0.998 to 1.26 |  | schematic |
+| Search logic: worst setup slack, slow and fast, 5 % derate | flow_setup | flow | ≥ 0 | ns | 1.28 |  |  |  | routed layout (OpenROAD, OpenSTA) |
+| Search logic: worst hold slack, slow and fast, 5 % derate | flow_hold | flow | ≥ 0 | ns | 0.294 |  |  |  | routed layout (OpenROAD, OpenSTA) |
+| X offset before calibration, 8 samples | x_offset_before | cal | none | mV | -1.23 to 6.14 | -1.39 to 6.95 | -1.05 to 5.03 |  | transistors, extracted core |
+| Y offset before calibration, 8 samples | y_offset_before | cal | none | mV | -1.34 to 2.48 | -1.37 to 2.86 | -1.17 to 1.99 |  | transistors, extracted core |
+| Output offset before calibration, 8 samples | out_offset_before | cal | none | mV | -0.246 to 19.2 | -0.0925 to 21.7 | -0.48 to 16.3 |  | transistors, extracted core |
+| X offset after calibration, 8 samples | x_offset_after | cal | none | mV | -0.236 to 0.584 | -0.5 to 0.509 | -0.247 to 1.02 |  | transistors, extracted core |
+| Y offset after calibration, 8 samples | y_offset_after | cal | none | mV | -0.378 to 0.343 | -0.294 to 0.832 | -0.486 to 0.786 |  | transistors, extracted core |
+| Comparator residual offset, 8 samples | comp_residual | comp | ≤ 0.25 | mV | 0.0148 to 0.0689 | 0.0189 to 0.144 | 0.00966 to 0.0839 |  | schematic |
+| Comparator resolve time, 8 samples | comp_resolve | comp | ≤ 30 | ns | 0.769 to 0.877 | 1.23 to 1.60 | 0.594 to 0.662 |  | schematic |
+| Comparator current when off, 8 samples | comp_off | comp | ≤ 100 | nA | 0.11 to 0.112 | 0.0841 to 0.0852 | 0.998 to 1.26 |  | schematic |
 | Comparator input load while sampling, 8 samples | comp_cin | comp | ≤ 100 | fF | 80.9 to 83.4 | 37.4 to 85.2 | 73.1 to 73.2 |  | schematic |
 | Comparator bandwidth at a decision, 8 samples | comp_bw | comp | ≤ 5.5 | MHz | 3.94 to 4.08 | 3.03 to 3.14 | 5.29 to 5.45 |  | schematic |
 | Comparator bandwidth of the held sample, 8 samples | comp_hold_bw | comp | ≤ 20 | MHz | 13.7 to 14.4 | 10.5 to 11.0 | 18.1 to 19.0 |  | schematic |
 | Comparator input noise, estimate from .noise | comp_noise | comp | none | uV | 133 to 136 | 141 to 145 | 168 to 171 |  | schematic |
-| Input mux on-resistance, 0.7 to 1.1 V | mux_ron | mux | ≤ 5 | kOhm | 0.782 | 1.87 | 0.380 | 1.87 | schematic |
-| Smallest DAC step, 8 samples | dac_monotonic | dac | ≥ 0.5 | LSB | 0.760 to 0.955 | 0.864 to 0.969 | 0.695 to 0.836 |  | schematic |
+| Input mux on-resistance, 0.7 to 1.1 V | mux_ron | mux | ≤ 5 | kOhm | 0.782 | 1.87 | 0.38 | 1.87 | schematic |
+| Smallest DAC step, 8 samples | dac_monotonic | dac | ≥ 0.5 | LSB | 0.76 to 0.955 | 0.864 to 0.969 | 0.695 to 0.836 |  | schematic |
 | DAC half unit | dac_half_unit | dac | 0.4 to 0.6 | LSB | 0.492 | 0.475 | 0.504 | 0.475 | schematic |
-| Least saturation margin, full-scale inputs | vi_headroom | vi | ≥ 50 | mV | 143 | 122 | 119 | 96.0 | schematic of the core |
-| X converter linearity | vi_x_linearity | vi | ≤ 0.1 | %FS | 0.0058 | 0.015 | 0.063 | 0.024 | schematic of the core |
-| Y converter linearity | vi_y_linearity | vi | ≤ 0.2 | %FS | 0.339 | 0.317 | 0.395 | 0.311 | schematic of the core |
+| Least saturation margin, full-scale inputs (converters, fold, quad, tails, DC cancel, I_B sources, loop cascodes, DAC units) | vi_headroom | vi | ≥ 50 | mV | 115 | 99.1 | 71.0 | 64.2 | schematic of the core |
+| X converter linearity | vi_x_linearity | vi | ≤ 0.1 | %FS | 0.00681 | 0.0155 | 0.0646 | 0.0256 | schematic of the core |
+| Y converter linearity | vi_y_linearity | vi | ≤ 0.2 | %FS | 0.338 | 0.318 | 0.388 | 0.311 | schematic of the core |
 | Sign of W at (+,+) and (+,−) | grid_sign | grid | ≥ 1 | flag | 1.00 | 1.00 | 1.00 | 1.00 | transistors, extracted core |
-| Bias current an .op finds at full supply | startup_op | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.1 | 17.8 | transistors, extracted core |
-| Calibrated grid nonlinearity, each of 8 samples | cal_grid_nonlinearity | cal | ≤ 1 | %FS | 0.450 to 1.45 | 0.547 to 1.48 | 0.433 to 1.11 |  | transistors, extracted core |
-| Calibrated grid product error, each of 8 samples | cal_grid_product_error | cal | ≤ 10 | %FS | 0.912 to 6.56 | 1.04 to 10.3 | 1.35 to 5.54 |  | transistors, extracted core |
-| Decision noise referred to X, estimate from .noise | cal_noise_x | calnoise | ≤ 0.25 | mV | 0.532 | 0.522 | 0.550 | 0.503 | transistors, extracted core |
-| Decision noise referred to Y, estimate from .noise | cal_noise_y | calnoise | ≤ 0.25 | mV | 0.460 | 0.444 | 0.485 | 0.431 | transistors, extracted core |
-| Decision noise referred to W, estimate from .noise | cal_noise_w | calnoise | ≤ 0.25 | mV | 0.452 | 0.433 | 0.481 | 0.424 | transistors, extracted core |
-| Difference between .op solutions from two starts | op_unique | op | ≤ 1 | mV | 0.00026 | 0.0041 | 0.0028 | 0.00066 | transistors, extracted core |
-| dac_x range referred to X | trim_range_x | model | ≥ 32 | mV | 34.2 | 33.1 | 35.0 | 32.2 | block runs, extracted core |
-| dac_y range referred to Y | trim_range_y | model | ≥ 32 | mV | 43.7 | 41.8 | 45.6 | 40.5 | block runs, extracted core |
-| dac_w range referred to W | trim_range_w | model | ≥ 32 | mV | 37.7 | 33.8 | 41.3 | 32.8 | block runs, extracted core |
+| Bias current an .op finds at full supply | startup_op | startup | ≥ 1 | uA | 15.1 | 13.4 | 17.2 | 17.8 | transistors, extracted core |
+| Calibrated grid nonlinearity, each of 8 samples | cal_grid_nonlinearity | cal | ≤ 1 | %FS | 0.462 to 1.22 | 0.626 to 1.53 | 0.566 to 1.10 |  | transistors, extracted core |
+| Calibrated grid product error, each of 8 samples | cal_grid_product_error | cal | ≤ 10 | %FS | 0.873 to 10.1 | 1.07 to 14.1 | 1.85 to 4.51 |  | transistors, extracted core |
+| Decision noise of the X code (mean of 8) referred to X, estimate from .noise | cal_noise_x | calnoise | ≤ 0.25 | mV | 0.236 | 0.231 | 0.244 | 0.223 | transistors, extracted core |
+| Decision noise of the Y code (mean of 8) referred to Y, estimate from .noise | cal_noise_y | calnoise | ≤ 0.25 | mV | 0.204 | 0.197 | 0.215 | 0.191 | transistors, extracted core |
+| Decision noise of the output code referred to W, estimate from .noise | cal_noise_w | calnoise | ≤ 0.25 | mV | 0.452 | 0.433 | 0.481 | 0.424 | transistors, extracted core |
+| Difference between .op solutions from two starts | op_unique | op | ≤ 1 | mV | 0.000255 | 0.00412 | 0.0436 | 0.000673 | transistors, extracted core |
+| dac_x range referred to X | trim_range_x | model | ≥ 32 | mV | 34.5 | 33.3 | 35.8 | 32.5 | block runs, extracted core |
+| dac_y range referred to Y | trim_range_y | model | ≥ 32 | mV | 44.2 | 41.9 | 46.7 | 40.9 | block runs, extracted core |
+| dac_w range referred to W | trim_range_w | model | ≥ 32 | mV | 38.0 | 33.9 | 42.2 | 33.1 | block runs, extracted core |
+| X offset after calibration, magnitude, with decision noise, 8 samples | x_offset_residual | cal | ≤ 1 | mV | 0.0812 to 0.584 | 0.0679 to 0.509 | 0.0787 to 1.02 |  | transistors, extracted core |
+| Y offset after calibration, magnitude, with decision noise, 8 samples | y_offset_residual | cal | ≤ 1 | mV | 0.126 to 0.378 | 0.00458 to 0.832 | 0.0272 to 0.786 |  | transistors, extracted core |
+| Static feedthrough: largest W(X, 0) − W(0, 0) on the calibrated grid, 8 samples | static_feedthrough | cal | ≤ -40 | dB | -62.5 to -42.6 | -66.5 to -42.1 | -58.1 to -42.4 |  | transistors, extracted core |
+| X burst at Y = 0: peak over 15 harmonics, 8 samples | feedthrough_peak | cal | ≤ -40 | dB | -63.6 to -42.7 | -65.3 to -42.1 | -58.9 to -42.6 |  | transistors, extracted core |
+| Output offset at 0, 27 and 85 C with the codes found at the corner's temperature, 8 samples | offset_after_temperature | cal | ≤ 1 | %FS | 0.0844 to 0.417 | 0.135 to 0.566 | 0.0991 to 0.958 |  | transistors, extracted core |
+| Held-code .op against the calibration transient, 8 samples | cal_hold_agreement | cal | ≤ 15 | uV | 0.714 to 4.29 | 1.81 to 7.37 | 0.403 to 2.43 |  | transistors, extracted core |
+| X offset at 0, 27 and 85 C after calibration, largest, 8 samples | x_offset_after_temperature | cal | none | mV | -0.78 to 0.586 | -1.05 to 0.509 | -0.247 to 1.52 |  | transistors, extracted core |
+| Y offset at 0, 27 and 85 C after calibration, largest, 8 samples | y_offset_after_temperature | cal | none | mV | -0.505 to 0.518 | -0.62 to 0.836 | -0.743 to 0.986 |  | transistors, extracted core |
+| Largest move of W(0, 0) from its value at the calibration temperature, 8 samples | out_offset_temperature_move | cal | none | mV | -1.64 to -0.108 | -2.70 to -0.109 | 0.192 to 2.35 |  | transistors, extracted core |
+| bias_ok high while the tail current is below half its final value (10 µs and 200 µs ramps) | bias_ok_dead | startup | ≤ 0 | ns | 0 | 0 | 0 | 0 | transistors, extracted core |
+| W at the comparator's sample and latch instants against its settled value | latch_settling | settle | ≤ 0.1 | mV | 0.0387 | 0.0514 | 0.0311 | 0.058 | transistors, extracted core |
+| Phase margin of the X converter's followers, X = −0.4, 0, +0.4 V | vix_pm | loops | ≥ 45 | deg | 48.7 | 45.2 | 52.9 | 48.0 | transistors, extracted core |
+| Phase margin of the core's common-source regulator | vs_pm | loops | ≥ 45 | deg | 77.1 | 79.9 | 74.3 | 76.5 | transistors, extracted core |
+| Replica bias loop: least distance of its loop gain below 0 dB | replica_margin | loops | ≥ 2 | dB | 3.07 | 3.10 | 3.02 | 3.10 | transistors, extracted core |
 
-Six rows miss their limits. Each one stands in signoff/pending with three recorded attempts and
-its analysis (doc/design_review.rst).
+Five rows miss their limits, each listed in signoff/pending with its attempts and its analysis
+(doc/design_review.rst).
 
-- The Y converter's linearity is 0.31 to 0.40 %FS against its 0.2 %FS budget share. A plain pair
+- The Y converter's linearity is 0.31 to 0.39 %FS against its 0.2 %FS budget share. A plain pair
   in weak inversion sets its 1/gm share of Reff by U_T/Vref, whatever its size.
-- The calibrated grid under mismatch reaches 1.48 %FS of nonlinearity (6 of 24 samples over 1 %FS)
-  and 10.3 %FS of product error (1 of 24 over 10 %FS). Without mismatch, nonlinearity is 0.42 to
-  0.83 %FS. The mismatch terms are an x² term at Y = 0 and an x²·y term that no offset trim
-  removes, and the scale factor follows the bias loop's mirror mismatch.
-- Decision noise referred to the input is 0.42 to 0.55 mV rms against 0.25 mV. The calibrated
-  offsets after calibration stay within 0.93 mV at X and Y and 0.17 %FS at W.
+- The calibrated grid under mismatch reaches 1.53 %FS of nonlinearity (6 of 24 samples over
+  1 %FS) and 14.1 %FS of product error (2 of 24 over 10 %FS). The mismatch terms are an x² term at
+  Y = 0 and an x²·y term that no offset trim removes, and the scale factor follows the bias loop's
+  mirror mismatch.
+- The X offset after calibration is 1.02 mV in one of 24 samples (ff sample 1; 0.46 mV there
+  without decision noise), against 1 mV.
+- The output code's decision noise is 0.42 to 0.48 mV rms against 0.25 mV: that code is set by
+  single decisions, while the X and Y codes average eight and meet their rows.
 
 The drawn core on its own (signoff/core.toml, SIGNOFF PASS in the same run): DRC clean in Magic
 and in the kit's KLayout deck, LVS matched against cells/core.spice, area 30,064 µm², and the
-core's nonlinearity over a 5 by 5 grid with its bias 0.320 / 0.439 / 0.349 %FS at tt / ss / ff
+core's nonlinearity over a 5 by 5 grid with its bias 0.325 / 0.442 / 0.345 %FS at tt / ss / ff
 (limit 0.45), from its C-only extraction.
 
 The planted faults are caught in the same run: a mux slip fails mux_ron, a DAC slip (the MSB a copy
@@ -244,7 +270,8 @@ steps at codes 0 and 63 and the Y path's response; the amplifier with its loads 
 transimpedance, the swing, the output resistance and the output pole. It then runs the
 transistors (the analog top at code 32) and the model on the same grid.
 
-The parameters below were printed by the model bench in the runs of `make model-records`
+The parameters below were printed by the model bench in the runs of `make model-records` on
+commit 1886269
 (`signoff sim signoff/rank_product.toml model --corner C --samples 0`, no mismatch, extracted
 core). k is the scale factor in units of (Rf/Rd)/Vref; the offsets are those at code_zero = 31.75
 (code 32 with the half unit off leaves a quarter step).
@@ -290,8 +317,10 @@ The product's response on Y with X at +0.4 V and the reset codes, at the three c
 
 ![Y response](ac_y.png)
 
-A calibration at tt_1v80_27c: the codes and W against time from reset release (cal bench). W
-shows each bit's state A and state B; the spikes are the mux and comparator transitions.
+A calibration at tt_1v80_27c with decision noise: the codes and W against time from reset
+release (cal bench). W shows each decision's state A and state B; the spikes are the mux and
+comparator transitions. The X and Y codes track in half steps after their binary steps; the
+plotted code leaves out the half unit.
 
 ![calibration](calibration.png)
 
@@ -335,4 +364,4 @@ The bias block's outputs:
 | icomp | comparator bias, I_T/3 |
 | vs | core common source, 45 mV below vcm |
 | rp | replica diode, also the DACs' gate line |
-| bias_ok | high once the replica's minus side carries more than I_T/4 |
+| bias_ok | high once the replica's minus side carries more than I_T/4 and the tails carry current; held low by a clamp while they carry none |
