@@ -9,7 +9,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -32,8 +31,6 @@ VCM_V = 0.9
 AGREEMENT_UV = 15
 CM_TOLERANCE_V = 0.1
 BIAS_MIN_UA = 1
-FAILED_RUN = ("simulation(s) aborted", "Error", "Fatal", "Timestep too small",
-              "singular matrix", "no convergence")
 
 # the logic's outputs after done: muxes normal, comparator off; codes and half
 # units from the search, done high
@@ -463,24 +460,6 @@ def check_agreement(agreement_uv):
 
 # runs
 
-def run_ngspice(d, name, text):
-    """Write and run one deck in d; returns its log's text."""
-    deck = os.path.join(d, name + ".sp")
-    log = os.path.join(d, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f,
-                            stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
-    if rc != 0:
-        raise MeasureError(f"{name}: ngspice exit status {rc} (see {log})")
-    for line in text.splitlines():
-        if any(mark in line for mark in FAILED_RUN):
-            raise MeasureError(f"{name}: {line.strip()} (see {log})")
-    return text
-
-
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -514,7 +493,7 @@ def bench():
 
     # calibration transient and its post measurement
     start = children_cpu()
-    log = run_ngspice(d, RUN, run_deck_text(link_cosim(cal_text, d), header, netlist))
+    log = measure.run_deck(d, RUN, run_deck_text(link_cosim(cal_text, d), header, netlist))
     tran_cpu = children_cpu() - start
     for name, value in printed_lines(log):
         print(f"{name} = {value}")
@@ -529,7 +508,7 @@ def bench():
     if os.path.exists(marks):
         os.remove(marks)
     start = children_cpu()
-    run_ngspice(d, HOLD, held_deck(cal_text, header, netlist, root, codes, halves, temps))
+    measure.run_deck(d, HOLD, held_deck(cal_text, header, netlist, root, codes, halves, temps))
     hold_cpu = children_cpu() - start
     figures, agreement = temperature_figures(read_hold(marks, temps), cal_temp, tran)
     for name, value in figures:

@@ -9,7 +9,6 @@ again, so the macro's operating point is the closed one.
 """
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -275,28 +274,6 @@ wrdata loops_{name}_{k}.txt tre tim
     return "".join(out)
 
 
-def run(d, text, outputs):
-    deck = os.path.join(d, "loops.sp")
-    log = os.path.join(d, "loops.log")
-    with open(deck, "w") as f:
-        f.write(text)
-    for out in outputs:
-        if os.path.exists(os.path.join(d, out)):
-            os.remove(os.path.join(d, out))
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=d, stdout=f,
-                            stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
-    if rc != 0:
-        raise MeasureError(f"ngspice exit status {rc} (see {log})")
-    for line in text.splitlines():
-        if any(mark in line for mark in FAILED_RUN):
-            raise MeasureError(f"{line.strip()} (see {log})")
-    for out in outputs:
-        if not os.path.isfile(os.path.join(d, out)):
-            raise MeasureError(f"no {out} (see {log})")
-
-
 def read_loop(path):
     f, (re, im) = measure.read_wrdata(path, 2)
     return np.array(f), np.array(re) + 1j * np.array(im)
@@ -357,7 +334,7 @@ def bench():
     outputs += [f"loops_{n}_{k}.txt" for n in LOOPS for k in range(len(X_STATES_V))]
     deck = DECK.format(header=header, netlist=netlist, opened=opened, root=root,
                        probes=probes(), control=control())
-    run(d, deck, outputs)
+    measure.run_deck(d, "loops", deck, outputs, FAILED_RUN)
     report(d)
 
 

@@ -7,6 +7,7 @@ command exits non-zero then, so a figure is never printed from bad data.
 """
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -70,6 +71,37 @@ def read_marks(path, count):
     if any(math.isnan(x) or math.isinf(x) for x in vals):
         raise MeasureError(f"{path}: a mark is not a number")
     return vals
+
+
+# ---------------------------------------------------------------- command benches
+
+FAILED_RUN = ("simulation(s) aborted", "Error", "Fatal", "Timestep too small",
+              "singular matrix", "no convergence")
+
+
+def run_deck(d, name, text, outputs=(), failed=FAILED_RUN):
+    """Write deck name.sp into d and run it; a non-zero exit, a log line holding one of
+    failed or a missing file of outputs fails. Returns the log's text."""
+    deck = os.path.join(d, name + ".sp")
+    log = os.path.join(d, name + ".log")
+    with open(deck, "w") as f:
+        f.write(text)
+    for out in outputs:
+        if os.path.exists(os.path.join(d, out)):
+            os.remove(os.path.join(d, out))
+    with open(log, "w") as f:
+        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f,
+                            stderr=subprocess.STDOUT).returncode
+    text = open(log, errors="replace").read()
+    if rc != 0:
+        raise MeasureError(f"{name}: ngspice exit status {rc} (see {log})")
+    for line in text.splitlines():
+        if any(mark in line for mark in failed):
+            raise MeasureError(f"{name}: {line.strip()} (see {log})")
+    for out in outputs:
+        if not os.path.isfile(os.path.join(d, out)):
+            raise MeasureError(f"{name}: no {out} (see {log})")
+    return text
 
 
 # ---------------------------------------------------------------- waveforms

@@ -8,13 +8,12 @@ simulation fails or an input cannot give a figure.
 import math
 import os
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_grid_stim  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, run_deck  # noqa: E402
 
 FULL_SCALE_V = measure.FULL_SCALE_V
 VREF_V = measure.VREF_V
@@ -31,10 +30,6 @@ CARD = "rank_product_model.spice"
 # plateau is long. The record starts from the .op at the first point.
 STAIR = gen_grid_stim.Staircase(0.0, 2e-6, 300e-9, 50e-9, "xs", "0", "ys", "0")
 PARAMETERS = ("k", "x_offset", "y_offset", "w_offset", "x3y", "xy3", "x2", "x3")
-FAILED_RUN = ("simulation(s) aborted", "Error", "Fatal", "Timestep too small",
-              "singular matrix", "no convergence")
-
-
 def read_table(path, ncols, nrows=None):
     """Rows of a wrdata file written with wr_singlescale: the scale, then ncols values."""
     scale, cols = measure.read_wrdata(path, ncols, ordered=False)
@@ -534,29 +529,6 @@ tran 1n {5 / HD3_FREQ_HZ:g} 0 1n
 let w = v(wp) - v(wn)
 wrdata model_hd3.txt w
 """)
-
-
-def run_deck(d, name, text, outputs):
-    """Write and run one deck in d; every file in outputs must come out of it."""
-    deck = os.path.join(d, name + ".sp")
-    log = os.path.join(d, name + ".log")
-    with open(deck, "w") as f:
-        f.write(text)
-    for out in outputs:
-        if os.path.exists(os.path.join(d, out)):
-            os.remove(os.path.join(d, out))
-    with open(log, "w") as f:
-        rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=d, stdout=f,
-                            stderr=subprocess.STDOUT).returncode
-    text = open(log, errors="replace").read()
-    if rc != 0:
-        raise MeasureError(f"{name}: ngspice exit status {rc} (see {log})")
-    for line in text.splitlines():
-        if any(mark in line for mark in FAILED_RUN):
-            raise MeasureError(f"{name}: {line.strip()} (see {log})")
-    for out in outputs:
-        if not os.path.isfile(os.path.join(d, out)):
-            raise MeasureError(f"{name}: no {out} (see {log})")
 
 
 def grid_rows(rows):

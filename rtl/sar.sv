@@ -54,7 +54,7 @@ module sar #(
   // The correction is held in half-LSB units: code = corr[6:1], half unit = corr[0].
   // X and Y: five binary steps to 1 LSB, then eight half-LSB tracking steps whose
   // corrections are averaged, so that no single noisy decision sets the code.
-  // W: the five binary steps alone, to 1 LSB (its row allows 4 mV).
+  // W: the five binary steps alone, to 1 LSB, well inside its 4 mV of allowed offset.
   localparam logic [6:0] CORR_RESET = 7'd64;
   localparam logic [3:0] LAST_XY    = 4'd12;
   localparam logic [3:0] LAST_W     = 4'd4;
