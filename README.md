@@ -144,6 +144,8 @@ on an 8-core machine: 6,208 CPU-s (103.5 CPU-minutes, almost all ngspice) and
 17 min 6 s of wall time (make sim 151 s, make test 867 s). A cal sample takes
 2.5 CPU-minutes: 136 s for the transient, 14 s for the held-code .op at three
 temperatures.
+On two cores (`taskset -c 0,1`, clean clone of 91ff571, whose figures equal
+these exactly) the same run took 6,970 CPU-s (116 CPU-minutes) and 1 h 1 min 27 s.
 
 ## Commands
 

@@ -8,16 +8,16 @@ They were made by `make model-records`, which runs `signoff sim signoff/rank_pro
 
 | Parameter | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| Agreement with the transistors on the grid (%FS) | 0.058 | 0.111 | 0.029 |
-| Scale factor k | 1.0288 | 1.0482 | 0.9952 |
-| X offset at code 32 (mV) | 0.275 | 0.370 | 0.204 |
-| Y offset at code 32 (mV) | 0.355 | 0.477 | 0.268 |
-| Output offset at code 32 (mV) | 0.304 | 0.468 | 0.178 |
-| x^3*y term at full scale (% of the product) | 0.710 | 1.202 | 0.154 |
-| x*y^3 term at full scale (% of the product) | -0.774 | -0.648 | -1.016 |
-| LSB of dac_x, dac_y, dac_w (mV) | 1.085, 1.389, 1.195 | 1.052, 1.326, 1.074 | 1.111, 1.449, 1.310 |
-| Y path and output poles (MHz) | 75.8, 21.1 | 320.8, 16.3 | 57.6, 28.2 |
-| Product bandwidth on Y, X = +0.4 V (MHz) | 19.69 | 16.21 | 23.74 |
+| Agreement with the transistors on the grid (%FS) | 0.061 | 0.115 | 0.032 |
+| Scale factor k | 1.0289 | 1.0487 | 0.9944 |
+| X offset at code 32 (mV) | 0.278 | 0.371 | 0.210 |
+| Y offset at code 32 (mV) | 0.359 | 0.478 | 0.275 |
+| Output offset at code 32 (mV) | 0.307 | 0.469 | 0.183 |
+| x^3*y term at full scale (% of the product) | 0.733 | 1.212 | 0.180 |
+| x*y^3 term at full scale (% of the product) | -0.767 | -0.647 | -0.996 |
+| LSB of dac_x, dac_y, dac_w (mV) | 1.096, 1.402, 1.207 | 1.056, 1.330, 1.078 | 1.137, 1.482, 1.339 |
+| Y path and output poles (MHz) | 73.2, 21.1 | 195.7, 16.3 | 56.7, 28.2 |
+| Product bandwidth on Y, X = +0.4 V (MHz) | 19.59 | 16.13 | 23.61 |
 
 ## Crossplots
 
@@ -27,16 +27,16 @@ W is swept against one input from -0.4 to +0.4 V in 10 mV steps, with the other 
 
 | Curve | tt_1v80_27c slope, deviation | ss_1v62_0c slope, deviation | ff_1v98_85c slope, deviation |
 |---|---|---|---|
-| W against X, Y = -0.4 V | -1.0244, 0.283 | -1.0479, 0.487 | -0.9854, 0.059 |
-| W against X, Y = -0.2 V | -0.5147, 0.141 | -0.5259, 0.243 | -0.4962, 0.030 |
+| W against X, Y = -0.4 V | -1.0248, 0.292 | -1.0485, 0.491 | -0.9849, 0.069 |
+| W against X, Y = -0.2 V | -0.5149, 0.145 | -0.5262, 0.245 | -0.4958, 0.034 |
 | W against X, Y = +0.0 V | +0.0009, 0.000 | +0.0013, 0.001 | +0.0007, 0.000 |
-| W against X, Y = +0.2 V | +0.5165, 0.141 | +0.5284, 0.244 | +0.4975, 0.030 |
-| W against X, Y = +0.4 V | +1.0262, 0.283 | +1.0504, 0.488 | +0.9867, 0.059 |
-| W against Y, X = -0.4 V | -1.0305, 0.308 | -1.0556, 0.263 | -0.9901, 0.390 |
-| W against Y, X = -0.2 V | -0.5121, 0.154 | -0.5226, 0.131 | -0.4942, 0.195 |
+| W against X, Y = +0.2 V | +0.5167, 0.146 | +0.5287, 0.246 | +0.4972, 0.035 |
+| W against X, Y = +0.4 V | +1.0266, 0.292 | +1.0510, 0.492 | +0.9863, 0.069 |
+| W against Y, X = -0.4 V | -1.0309, 0.305 | -1.0563, 0.262 | -0.9896, 0.383 |
+| W against Y, X = -0.2 V | -0.5123, 0.152 | -0.5229, 0.131 | -0.4939, 0.191 |
 | W against Y, X = +0.0 V | +0.0007, 0.000 | +0.0010, 0.000 | +0.0005, 0.000 |
-| W against Y, X = +0.2 V | +0.5136, 0.154 | +0.5246, 0.132 | +0.4952, 0.196 |
-| W against Y, X = +0.4 V | +1.0319, 0.308 | +1.0576, 0.263 | +0.9911, 0.391 |
+| W against Y, X = +0.2 V | +0.5137, 0.153 | +0.5248, 0.132 | +0.4949, 0.192 |
+| W against Y, X = +0.4 V | +1.0324, 0.306 | +1.0583, 0.263 | +0.9906, 0.383 |
 
 ## Spectrum on Y
 
@@ -46,20 +46,20 @@ A sine of 0.4 V amplitude at 1 MHz drives Y with X at +0.4 V; the harmonics of W
 
 | Harmonic (dBc) | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| 2 | -99.8 | -98.8 | -99.8 |
-| 3 | -54.4 | -56.0 | -51.9 |
-| 4 | -247.3 | -248.6 | -249.1 |
-| 5 | -245.4 | -242.4 | -246.8 |
-| 6 | -253.3 | -253.8 | -253.4 |
-| 7 | -253.6 | -268.0 | -257.0 |
+| 2 | -99.8 | -98.8 | -99.7 |
+| 3 | -54.4 | -56.0 | -52.1 |
+| 4 | -250.1 | -244.4 | -246.6 |
+| 5 | -249.1 | -241.7 | -250.5 |
+| 6 | -250.1 | -251.7 | -254.1 |
+| 7 | -253.9 | -260.1 | -248.6 |
 
 Third harmonic against the amplitude on Y at tt_1v80_27c:
 
 | Amplitude on Y (V) | HD3 (dBc) |
 |---|---|
-| 0.1 | -78.5 |
-| 0.2 | -66.4 |
-| 0.3 | -59.4 |
+| 0.1 | -78.6 |
+| 0.2 | -66.5 |
+| 0.3 | -59.5 |
 | 0.4 | -54.4 |
 
 ## Calibration over offset draws
@@ -70,11 +70,11 @@ Each of 1000 draws (seed 1) adds to the model's own offsets a normal draw of sta
 
 | Over the draws | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c |
 |---|---|---|---|
-| X offset after, worst and rms (mV) | +0.538, 0.309 | +0.522, 0.302 | +0.549, 0.317 |
-| Y offset after, worst and rms (mV) | -0.699, 0.406 | +0.671, 0.390 | -0.724, 0.418 |
-| Output offset after, worst and rms (mV) | +0.597, 0.350 | +0.537, 0.317 | +0.654, 0.377 |
-| Nonlinearity after, worst and 99th percentile (%FS) | 0.667, 0.637 | 0.734, 0.708 | 0.671, 0.643 |
-| Error against Rf/Rd*X*Y/Vref, worst and 99th percentile (%FS) | 3.241, 3.208 | 5.808, 5.773 | 1.780, 1.751 |
+| X offset after, worst and rms (mV) | +0.544, 0.312 | +0.524, 0.304 | +0.563, 0.325 |
+| Y offset after, worst and rms (mV) | -0.705, 0.410 | -0.672, 0.392 | +0.742, 0.428 |
+| Output offset after, worst and rms (mV) | -0.603, 0.353 | +0.538, 0.318 | -0.669, 0.382 |
+| Nonlinearity after, worst and 99th percentile (%FS) | 0.679, 0.645 | 0.739, 0.715 | 0.675, 0.641 |
+| Error against Rf/Rd*X*Y/Vref, worst and 99th percentile (%FS) | 3.313, 3.260 | 5.876, 5.849 | 1.831, 1.786 |
 | Draws with a code at 0 or 63 | 0 | 0 | 0 |
 
 The output offset after calibration must stay within 1 % of full scale (4 mV). The search on the model has no comparator offset or noise, so these residuals are the trims' quantization and the model's own terms alone.
