@@ -492,6 +492,13 @@ figures come from the runs named; "CI" is the CI run given in README.md.
      - C
      - 20 fF on each, as the header says (also in the model bench's front).
      - tests/test_model.py holds the model bench's loads to the top's.
+   * - D7
+     - The datasheet set no power-up ramp (after 1 us, ss calibrates past
+       200 cycles), said bias_ok waits on any ramp (not 2 ms) and sat flags
+       code_w = 1.
+     - C
+     - Power-up row; both narrowed.
+     - None in the project.
    * - X6
      - Crossing ff_1v62_85c: vi_x_linearity 0.1029 %FS (limit 0.1) after the
        R22 cascode fix raised I_B by 2.5 % there.

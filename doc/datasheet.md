@@ -38,7 +38,7 @@ holds each result in a 6-bit trim DAC. It needs no setting-up procedure.
 | clk | input | logic, 10 MHz | calibration clock |
 | rst_n | input | logic, active low | asynchronous reset; its release starts a calibration |
 | done | output | logic | high once calibration has ended |
-| sat | output | logic | after done: a code ended at 0 or 63 |
+| sat | output | logic | after done: code_x or code_y ended at 0 or 63, or code_w at 63 (code_w's lowest code, 1, is not flagged) |
 | code_x[5:0], code_y[5:0], code_w[5:0] | output | logic | the trim codes found, 32 at reset; one step is 1.05 to 1.45 mV referred to X, Y or W (table below) |
 
 The codes read out the offsets found before calibration: an X offset of +n mV gives code_x of
@@ -57,6 +57,7 @@ hold the finest bit of their corrections, and the output trim's is off.
 | Reference | 0.4 V (refp − refn), 0.9 V common mode |
 | Clock | 10 MHz, from the bench |
 | Output load | 0.5 pF a side |
+| Power-up | rst_n released at the end of a supply ramp of 10 µs or longer, with the supply within 1.62 to 1.98 V |
 
 ## Operation
 
@@ -88,11 +89,13 @@ least: 32.5, 40.9 and 33.1 mV):
 Reset, or bias_ok low, puts every code at 32 with its half unit off, the muxes in their normal
 state and done low. bias_ok is high when the replica's minus side carries more than I_T/4, and a
 clamp holds it low while the tails carry no current, so it is never high while the tail current
-is below half its final value, over a 10 µs or a 200 µs supply ramp (row bias_ok_dead). A reset
-released during the ramp therefore waits for the bias. Two clocks after rst_n and bias_ok are
-both high, the logic trims X, then Y, then the output. Each decision compares the output in two
-input states whose difference is twice the offset being trimmed, and the comparator's answer
-moves the trim's correction up or down.
+is below half its final value, over a 10 µs or a 200 µs supply ramp (row bias_ok_dead). On 10 µs
+and 200 µs ramps a reset released during the ramp therefore waits for the bias. On a 2 ms ramp
+bias_ok rises before the tails carry half their final current, so rst_n must be released only
+once the supply is within its range. Two clocks after rst_n and bias_ok are both high, the
+logic trims X, then Y, then the output. Each decision compares the output in two input states
+whose difference is twice the offset being trimmed, and the comparator's answer moves the trim's
+correction up or down.
 
 | Trim | X input | Y input | State B | Difference A − B |
 |---|---|---|---|---|
@@ -133,9 +136,10 @@ decisions, which take three and four: in its state pair X reverses, and W settle
 Calibration takes 157 cycles (15.7 µs at 10 MHz) once bias_ok is high. In the cal bench, whose
 reset is released at the end of a 10 µs supply ramp, done rises 171 to 173 cycles after the release at tt,
 190 to 194 at ss and 166 to 168 at ff in the CI run's 24 samples, because bias_ok rises 1.5 µs (tt) to 3.4 µs (ss) after the ramp's end;
-the budget of 200 cycles leaves 4.3 µs for it. A low pulse on rst_n or bias_ok, however short,
-returns every output to its reset value at once, and the search starts again two clocks after
-both are high.
+the budget of 200 cycles leaves 4.3 µs for it. After a 1 µs ramp bias_ok rises later than that
+at ss, and done then comes more than 200 cycles after a release at the ramp's end. A low pulse
+on rst_n or bias_ok, however short, returns every output to its reset value at once, and the
+search starts again two clocks after both are high.
 
 ### Offsets after a temperature change
 
